@@ -28,8 +28,8 @@ class Loop:
 
 
 def read_loops(path):
-    """Parse a loop file: deck, sweep, after_reset, loop, split, clone, alter, start_phase, probe
-    and worst lines."""
+    """Parse a loop file: deck, sweep, after_reset, loop, split (with an optional terminal
+    occurrence), clone, alter, start_phase, probe and worst lines."""
     if not os.path.isfile(path):
         raise LoopError(f"no loop file at {path}")
     setup = {"deck": None, "sweep": (10.0, 1e9, 20), "worst": None, "after_reset": []}
@@ -53,6 +53,10 @@ def read_loops(path):
                 loops.append(Loop(args[0]))
             elif key in ("split", "clone") and len(args) == 4 and loops:
                 loops[-1].edits.append((key, *args))
+            elif key == "split" and len(args) == 5 and loops:
+                if not args[4].isdigit() or int(args[4]) < 1:
+                    raise LoopError(f"{where}: cannot read '{line.strip()}'")
+                loops[-1].edits.append((key, *args[:4], int(args[4])))
             elif key == "alter" and len(args) == 2 and loops:
                 loops[-1].alters.append(tuple(args))
             elif key == "start_phase" and len(args) == 1 and loops:
@@ -136,16 +140,24 @@ def terminal_count(words):
     raise LoopError(f"cannot split element {words[0]}")
 
 
-def split_net(lines, subckt, element, net, new_net):
+def split_net(lines, subckt, element, net, new_net, occurrence=None):
+    """Move the element's terminals on net to new_net; only the given one (1 = first) if named."""
     start, end = subckt_range(lines, subckt)
     for index in range(start + 1, end):
         words = fields(lines[index])
         if words and words[0].lower() == element.lower():
             count = terminal_count(words)
             nodes = words[1:1 + count]
-            if net not in nodes:
+            places = [place for place, node in enumerate(nodes) if node == net]
+            if not places:
                 raise LoopError(f"{element} in {subckt} has no terminal on {net}")
-            words[1:1 + count] = [new_net if node == net else node for node in nodes]
+            if occurrence is not None:
+                if occurrence > len(places):
+                    raise LoopError(f"{element} in {subckt} has only {len(places)} terminals on {net}")
+                places = [places[occurrence - 1]]
+            for place in places:
+                nodes[place] = new_net
+            words[1:1 + count] = nodes
             lines[index] = " ".join(words)
             return
     raise LoopError(f"no element {element} in {subckt}")

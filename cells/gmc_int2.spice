@@ -1,5 +1,5 @@
 * gmc_int2 node 2 integrator
-.subckt gmc_int2 v2p v2n v1p v1n v3p v3n vcm vbn vbnc vbp vbpc vdd vss
+.subckt gmc_int2 v2p v2n v1p v1n v3p v3n vcm cmc_amp cmc vbn vbnc vbp vbpc vdd vss
 
 * coupling from node 1
 xg12 v1p v1n v2p v2n cmc vbn vbnc vbp vbpc vdd vss gmc_gm
@@ -8,7 +8,7 @@ xg12 v1p v1n v2p v2n cmc vbn vbnc vbp vbpc vdd vss gmc_gm
 xg32 v3p v3n v2n v2p cmc vbn vbnc vbp vbpc vdd vss gmc_gm
 
 * common mode of node 2
-xcmfb v2p v2n vcm cmc vbn vbnc vbp vbpc vdd vss gmc_cmfb
+xcmfb v2p v2n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
 * main capacitor, floating
 xc2 v2p v2n cap_cmim w=74u l=74u ; 8.23 pF, set with xc1 and xc3 for the 1:2:1 Butterworth ratio of the whole nodes

@@ -10,7 +10,7 @@ xgin2 inp inn v1p v1n cmc1 vbn vbnc vbp vbpc vdd vss gmc_gm
 
 * integrators
 xint1 v1p v1n v2p v2n vcm cmc1 vbn vbnc vbp vbpc vdd vss gmc_int1
-xint2 v2p v2n v1p v1n outp outn vcm vbn vbnc vbp vbpc vdd vss gmc_int2
+xint2 v2p v2n v1p v1n outp outn vcm cmc2 cmc2 vbn vbnc vbp vbpc vdd vss gmc_int2
 xint3 outp outn v2p v2n vcm vbn vbnc vbp vbpc vdd vss gmc_int3
 
 * trim banks, two on node 2 for its double capacitor

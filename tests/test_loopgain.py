@@ -93,6 +93,30 @@ def test_split_and_clone_edit_only_their_targets():
     assert "x1 in out cell" in result
 
 
+def test_split_moves_only_the_named_occurrence():
+    text = ".subckt top a b\nx1 a n n b pair\n.ends\n"
+    for occurrence, expected in [(1, "x1 a n_cut n b pair"), (2, "x1 a n n_cut b pair"),
+                                 (None, "x1 a n_cut n_cut b pair")]:
+        loop = loopgain.Loop("one")
+        loop.edits = [("split", "top", "x1", "n", "n_cut", occurrence)]
+        assert expected in loopgain.apply_edits(text, [loop])
+    loop = loopgain.Loop("one")
+    loop.edits = [("split", "top", "x1", "n", "n_cut", 3)]
+    with pytest.raises(loopgain.LoopError):
+        loopgain.apply_edits(text, [loop])
+
+
+def test_split_occurrence_is_read_and_checked(tmp_path):
+    path = tmp_path / "occurrence.loops"
+    path.write_text("deck tests/cases/loop_two_stage.sp\nloop one\nsplit top x1 n n_cut 2\nprobe a b\n")
+    setup, loops = loopgain.read_loops(str(path))
+    assert loops[0].edits == [("split", "top", "x1", "n", "n_cut", 2)]
+    for bad in ("0", "two"):
+        path.write_text(f"deck tests/cases/loop_two_stage.sp\nloop one\nsplit top x1 n n_cut {bad}\nprobe a b\n")
+        with pytest.raises(loopgain.LoopError):
+            loopgain.read_loops(str(path))
+
+
 @pytest.mark.parametrize("edit", [
     ("split", "cell", "m9", "a", "a_cut"),
     ("split", "cell", "m1", "z", "z_cut"),
