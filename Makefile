@@ -8,7 +8,7 @@ BENCH ?= ac
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup main bench gm test signoff check clean
+.PHONY: all setup main bench gm trim test signoff check clean
 
 all: main
 
@@ -30,13 +30,18 @@ bench: setup
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) $(BENCH) --corner $(CORNER)
 
 # dc transconductance of one cell at every corner
-gm:
-	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) gm --corner $$corner || exit 1; done
+gm: setup
+	for corner in tt ss_cold ff_hot; do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) gm --corner $$corner || exit 1; done
 
-# tests of the project's own code, then the whole sign-off
+# trim bank switches, off capacitance and noise at every corner
+trim: setup
+	for corner in tt ss_cold ff_hot; do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) trim --corner $$corner || exit 1; done
+
+# pytest on the project's own scripts (loop gain, tone analysis)
 test: setup
 	$(PYTHON) -m pytest -v tests
 
+# signoff run on every configuration, then the pending list
 signoff: setup
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
@@ -47,6 +52,7 @@ signoff: setup
 	echo "signoff: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0
 
+# tests, then the whole sign-off
 check: test signoff
 
 clean:
