@@ -12,8 +12,4 @@ xcmfb v2p v2n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
 * main capacitor, floating
 xc2 v2p v2n cap_cmim w=74u l=74u ; 8.23 pF, set with xc1 and xc3 for the 1:2:1 Butterworth ratio of the whole nodes
-
-* node wiring estimate
-xw2p v2p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
-xw2n v2n vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
 .ends
