@@ -83,7 +83,7 @@ class Device:
         tap = 2.5 if well else 0.0
         self.left = margin + tap
         self.width = self.left + self.active + margin
-        self.height = self.finger_w + 0.8
+        self.height = self.finger_w + (2.6 if well else 0.8)
 
     def draw(self, x, y):
         """Place at x (left edge of its footprint) with its active bottom at y; return its pins."""
@@ -117,12 +117,18 @@ class Device:
 
         # tie the well to the source for a device with its own well
         if self.well:
-            tap0, tap1 = origin - 1.6, origin - 0.9
-            box("activ", tap0, y, tap1, top_edge)
-            contacts(tap0, y, tap1, top_edge)
-            box("m1", tap0 + 0.05, y, tap1 - 0.05, top_edge)
+            # The tap runs along the left end and the whole top, so that no part of a
+            # 20 um channel lies more than 20 um from it (LU.a).
+            tap0, tap1, right = origin - 1.6, origin - 0.9, origin + self.active
+            bar0, bar1 = top_edge + 1.2, top_edge + 1.9
+            box("activ", tap0, y, tap1, bar1)
+            box("activ", tap0, bar0, right, bar1)
+            contacts(tap0, y, tap1, bar0 - 0.1)
+            contacts(tap1, bar0, right, bar1)
+            box("m1", tap0 + 0.05, y, tap1 - 0.05, bar1 - 0.05)
+            box("m1", tap0 + 0.05, bar0 + 0.05, right, bar1 - 0.05)
             box("m1", tap0 + 0.05, y + self.finger_w / 2 - 0.2, origin + 0.23, y + self.finger_w / 2 + 0.2)
-            box("nwell", tap0 - 0.62, y - 0.62, origin + self.active + 0.62, top_edge + 0.62)
+            box("nwell", tap0 - 0.62, y - 0.62, right + 0.62, bar1 + 0.62)
         return pins
 
 
@@ -468,7 +474,7 @@ def build():
                 reach[net].append(track)
             box("m3", min(xs) - 0.15, track - 0.15, max(xs) + 0.15, track + 0.15)
     for net, x in spines.items():
-        low, high = min(reach[net]), max(reach[net])
+        low, high = min(reach[net]), max(max(reach[net]), min(reach[net]) + 1.0)
         box("m4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
 
     # port labels on the spines
