@@ -7,8 +7,10 @@ CORNER ?= tt
 BENCH ?= ac
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= python3
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
-.PHONY: all setup main bench gm test signoff check clean
+.PHONY: all setup main bench gm layout test signoff check clean
 
 all: main
 
@@ -21,23 +23,28 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # main job: response and full-scale tone at typical
-main: setup
+main: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) ac --corner tt --samples 0
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) tone --corner tt --samples 0
 
 # one bench at one corner, e.g. make bench BENCH=noise CORNER=ss_cold
-bench: setup
+bench: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) $(BENCH) --corner $(CORNER)
 
 # dc transconductance of one cell at every corner
 gm:
 	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) gm --corner $$corner || exit 1; done
 
+# drawn gmc_int2 and its picture, rebuilt every time because it takes two seconds
+layout:
+	$(KLAYOUT) layout/gmc_int2.py build/gds/gmc_int2.gds
+	$(KLAYOUT) layout/png.py build/gds/gmc_int2.gds doc/gmc_int2_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
 # tests of the project's own code, then the whole sign-off
 test: setup
 	$(PYTHON) -m pytest -v tests
 
-signoff: setup
+signoff: setup layout
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

@@ -427,11 +427,12 @@ def build():
     channels = [("capacitors", cap_pins, lines)]
     y = capacitors.top + 4.0
     rights = [capacitors.right]
+    x = 0.0
     for row in ROWS:
         below = sorted({pin.net for pin in row_pins_preview(row)[0]})
         tracks_below = {net: y + 1.0 + TRACK * number for number, net in enumerate(below)}
         y_row = y + 1.0 + TRACK * len(below) + 1.0
-        pins = row.place(0.0, y_row)
+        pins = row.place(x, y_row)
         rights.append(row.right)
         down = [pin for pin in pins if not pin.up]
         up = [pin for pin in pins if pin.up]
@@ -441,6 +442,10 @@ def build():
         channels.append((row.name + " below", down, tracks_below))
         channels.append((row.name + " above", up, tracks_above))
         y = row.top + 2.0 + TRACK * len(above) + 1.0
+
+        # the transconductor rows stand beside the tall resistor array
+        if row is resistors:
+            x, y = row.right + 4.0, y_row - 2.0
 
     # straps from pins to their tracks
     for name, pins, tracks in channels:
