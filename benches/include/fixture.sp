@@ -1,6 +1,5 @@
 * ladder fixture
 .include cells/gmc_int1.spice
-.include cells/gmc_int2.spice
 .include cells/gmc_int3.spice
 .include cells/gmc_ladder.spice
 .param trim_b2=0 trim_b1=1 trim_b0=1
