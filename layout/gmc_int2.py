@@ -425,10 +425,13 @@ def build():
 
     # rows, bottom up, each with its channels
     channels = [("capacitors", cap_pins, lines)]
-    y = capacitors.top + 4.0
     rights = [capacitors.right]
-    x = 0.0
+    x, y = capacitors.right + 4.0, lines[cap_nets[-1]] + 2.0
     for row in ROWS:
+        # the amplifier rows stand beside the capacitors, the transconductors above both
+        if row is resistors:
+            x, y = 0.0, max(y, capacitors.top + 4.0)
+
         below = sorted({pin.net for pin in row_pins_preview(row)[0]})
         tracks_below = {net: y + 1.0 + TRACK * number for number, net in enumerate(below)}
         y_row = y + 1.0 + TRACK * len(below) + 1.0
