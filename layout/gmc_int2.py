@@ -23,9 +23,7 @@ LAYERS = {
 
 # routing grid
 TRACK = 0.8
-WIRE = 0.3
 VIA = 0.19
-GAP = 1.2
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"
@@ -182,13 +180,13 @@ class Resistors:
 class Row:
     """Devices side by side in a guard ring, with a channel of tracks below and above."""
 
-    def __init__(self, name, ring, items, well=False, space=1.0):
-        self.name, self.ring, self.items, self.well, self.space = name, ring, items, well, space
+    def __init__(self, name, ring, items, space=1.0):
+        self.name, self.ring, self.items, self.space = name, ring, items, space
         self.body = max(item.height for item in items)
         self.width = sum(item.width for item in items) + space * (len(items) - 1)
 
     def place(self, x, y):
-        """Draw the row with its ring's outer corner at (x, y); return its pins and its top edge."""
+        """Draw the row with its ring's outer corner at (x, y); return its pins."""
         inner = 1.5 if self.ring else 0.0
         ring = 0.6 if self.ring else 0.0
         x0, y0 = x + ring + inner, y + ring + inner + 0.8
@@ -204,14 +202,16 @@ class Row:
             self.right, self.top = right + ring, top_edge + ring
         else:
             self.right, self.top = right, top_edge
-        tgo = 0.8
-        if self.ring and not (self.name == "resistors"):
-            box("tgo", x - tgo, y - tgo, self.right + tgo, self.top + tgo)
+
+        # one oxide and, for PMOS, one well over the whole ring
+        if self.ring:
+            box("tgo", x - 0.8, y - 0.8, self.right + 0.8, self.top + 0.8)
         if self.ring == "n":
             box("nwell", x - 0.8, y - 0.8, self.right + 0.8, self.top + 0.8)
         return pins
 
     def draw_ring(self, x0, y0, x1, y1):
+        # an n ring is an nwell tap to vdd, a p ring a substrate tap to vss
         sides = [(x0, y0, x1, y0 + 0.6), (x0, y1 - 0.6, x1, y1), (x0, y0, x0 + 0.6, y1), (x1 - 0.6, y0, x1, y1)]
         for side in sides:
             box("activ", *side)
@@ -232,7 +232,7 @@ class Row:
 # transconductor devices
 
 def transconductor(cell, inp, inn, outp, outn):
-    p, n = cell + "_", cell + "_"
+    p = cell + "_"
     return {
         "ta": Device("p", 4, 20, ["vdd", p + "sa"], "vbp"),
         "tb": Device("p", 4, 20, ["vdd", p + "sb"], "vbp"),
@@ -246,8 +246,8 @@ def transconductor(cell, inp, inn, outp, outn):
         "lb": Device("n", 2, 20, ["vss", p + "db"], "vbn"),
         "fa": Device("n", 4, 12, ["vss", p + "fa"], p + "da"),
         "fb": Device("n", 4, 12, ["vss", p + "fb"], p + "db"),
-        "ma": Device("n", 4, 12, ["vss", n + "ma"], p + "da"),
-        "mb": Device("n", 4, 12, ["vss", n + "mb"], p + "db"),
+        "ma": Device("n", 4, 12, ["vss", p + "ma"], p + "da"),
+        "mb": Device("n", 4, 12, ["vss", p + "mb"], p + "db"),
         "fca": Device("n", 4, 1, [p + "fa", p + "sa"], "vbnc"),
         "fcb": Device("n", 4, 1, [p + "fb", p + "sb"], "vbnc"),
         "mca": Device("n", 4, 1, [p + "ma", outp], "vbnc"),
@@ -337,7 +337,7 @@ class Capacitors:
         return xs, ys
 
     def draw(self, x, y, lines):
-        """Draw with the array's lower left corner at (x, y + drop room); lines gives each net a Metal3 y."""
+        """Draw the strip from (x, y) up; lines holds the y of each net's Metal3 line below it."""
         u = self.UNIT
         xs, ys = self.grid(x + 4.0, y)
         for column in range(6):
@@ -366,23 +366,23 @@ class Capacitors:
         joins(set(main), skip=(2, 1))
         joins(set(ring))
 
-        # top plates of the main units leave through the wide centre gap, on an island under row 1
+        # take the main top plates down in the wide centre gap, through an island level with row 1
         gap_x = xs[2] + u + self.CENTRE_GAP / 2
         box("tm1", gap_x - 1.0, ys[1] + u / 2 - 1.5, gap_x + 1.0, ys[4] + u / 2 + 1.0)
         island_y = ys[1] + u / 2
         box("m5", gap_x - 0.6, island_y - 1.6, gap_x + 0.6, island_y + 0.2)
         square("topvia1", gap_x, island_y - 0.55, 0.42)
-        self.drop("v2p", gap_x, island_y - 1.2, lines, y)
+        self.drop("v2p", gap_x, island_y - 1.2, lines)
 
-        # the centre gap breaks the bottom plates of row 1, so rows 2 to 4 carry them across
-        self.drop("v2n", xs[4] + u / 2, ys[1] + 2.0, lines, y)
+        # take the main bottom plates down from row 1, which the island leaves unjoined across the centre
+        self.drop("v2n", xs[4] + u / 2, ys[1] + 2.0, lines)
 
         # dummies: top plates to bottom plates at the lower left corner, then to vss
         corner_y = ys[0] + u / 2
         box("m5", xs[0] - 4.0, corner_y - 1.2, xs[0], corner_y + 1.2)
         box("tm1", xs[0] - 4.0, corner_y - 1.0, xs[0] + 1.0, corner_y + 1.0)
         square("topvia1", xs[0] - 3.0, corner_y, 0.42)
-        self.drop("vss", xs[0] - 1.5, corner_y - 0.6, lines, y)
+        self.drop("vss", xs[0] - 1.5, corner_y - 0.6, lines)
 
         # CMFB capacitors to the right of the array, bottom plates joined
         cx = xs[5] + u + 6.0
@@ -395,14 +395,14 @@ class Capacitors:
             box("tm1", mid - 1.0, cy + cu - 1.0, mid + 1.0, cy + cu + 3.7)
             box("m5", mid - 0.6, cy + cu + 2.4, mid + 0.6, cy + cu + 5.0)
             square("topvia1", mid, cy + cu + 3.0, 0.42)
-            self.drop(net, mid, cy + cu + 4.5, lines, y, around=cx + cu + 2.0 + 2.0 * number)
+            self.drop(net, mid, cy + cu + 4.5, lines, around=cx + cu + 2.0 + 2.0 * number)
         box("m5", cx + 2.0, ys[1] + cu, cx + 4.0, ys[1] + cu + 8.0)
-        self.drop("cmc_amp", cx + 1.0, ys[1] + 2.0, lines, y)
+        self.drop("cmc_amp", cx + 1.0, ys[1] + 2.0, lines)
         self.right = cx + cu + 6.0
         self.top = ys[5] + u
         return self.pins
 
-    def drop(self, net, x, y_from, lines, y_floor, around=None):
+    def drop(self, net, x, y_from, lines, around=None):
         """Via4 at (x, y_from), then Metal4 down to the net's Metal3 line."""
         square("via4", x, y_from, VIA)
         square("m5", x, y_from, 0.5)
