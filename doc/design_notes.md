@@ -35,3 +35,25 @@ The gmloop bench judges one loop at rest and at both signs of the peak feedback 
 ## Operating points from the transient fallback
 
 `signoff run` notes on every whole-filter bench that an operating point converged only by the transient fallback, so a node may float or be unsettled. That is the 300 µs transient chosen above. The common-mode check after each operating point, which prints no figure unless every node is within 50 mV of vcm, stands in for it. In the whole run of the README table every node sat within 2.3 mV of vcm at the three corners and within 15.6 mV in the mismatch samples.
+
+## Drawn gmc_int2
+
+layout/gmc_int2.py draws gmc_int2 with the kit's PCells (`make layout`, picture in doc/gmc_int2_layout.png). Every device row sits in its own guard ring and has a channel of Metal3 tracks above it for the gates and one below it for the sources and drains, reached by Metal2 straps. A net that appears in more than one channel runs on its own Metal4 spine at the right edge, where every port is labelled. The main capacitor is 16 units of 18.5 µm (the same 5476 µm² as one 74 µm square) in a ring of 20 shorted dummy units tied to vss, and its top plates leave on TopMetal1 through a wider centre gap. The 16 rppd segments alternate between the two cells, with a shorted dummy at each end.
+
+The kit's MOS PCells draw no gate contact, because their poly ends 0.18 µm beyond the active. The script extends each gate and draws its contact above the device.
+
+## LU.a on the long CMFB input devices
+
+The first DRC run found six LU.a errors, at the CMFB input devices (w=2u l=20u) and their dummies. Each sits in its own well, and the well tap was at the left end only, so the far end of the 20 µm channel was more than 20 µm from it. The tap now runs along the left end and the whole top of every such device.
+
+## Short Metal4 spines
+
+A spine of a net that reaches only one track was 0.3 µm long, below the 0.144 µm² of M4.d. Every spine is now at least 1 µm long.
+
+## The command benches lost gmc_int2
+
+Once the fixture stopped including cells/gmc_int2.spice, the cmfb bench failed with `unknown subckt ... gmc_int2`, because a command bench receives only the netlists of the cells in its `cell` list. gmc_int2 is now in the lists of the cmfb and gmloop benches.
+
+## Node 2 after extraction
+
+The extraction puts 138 fF between v2p and v2n and 128 fF (v2n) and 91 fF (v2p) to vss, against the 24 fF a side that the wiring estimate assumed. Much of it is the plate edges of the 16 capacitor units, whose perimeter is four times that of one 74 µm square, and the long parallel v2p and v2n tracks and spines. In a run of the ac bench at tt on the extracted gmc_int2, code 3 gives 48.62 kHz where the schematic gave 49.97 kHz, and the trim search still keeps code 3 (code 2 gives 52.00 kHz). The int_cmfb bench of the extracted integrator alone gives a common-mode phase margin of 72.9° at tt, 75.2° at ss_cold and 69.9° at ff_hot (`signoff run signoff/gmc_int2.toml`).
