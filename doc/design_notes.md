@@ -56,4 +56,4 @@ Once the fixture stopped including cells/gmc_int2.spice, the cmfb bench failed w
 
 ## Node 2 after extraction
 
-The extraction puts 138 fF between v2p and v2n and 128 fF (v2n) and 91 fF (v2p) to vss, against the 24 fF a side that the wiring estimate assumed. Much of it is the plate edges of the 16 capacitor units, whose perimeter is four times that of one 74 µm square, and the long parallel v2p and v2n tracks and spines. In a run of the ac bench at tt on the extracted gmc_int2, code 3 gives 48.62 kHz where the schematic gave 49.97 kHz, and the trim search still keeps code 3 (code 2 gives 52.00 kHz). The int_cmfb bench of the extracted integrator alone gives a common-mode phase margin of 72.9° at tt, 75.2° at ss_cold and 69.9° at ff_hot (`signoff run signoff/gmc_int2.toml`).
+The extraction puts 138 fF between v2p and v2n and 128 fF (v2n) and 91 fF (v2p) to vss, against the 24 fF a side that the wiring estimate assumed. Much of it is the plate edges of the 16 capacitor units, whose perimeter is four times that of one 74 µm square, and the long parallel v2p and v2n tracks and spines. The local loops of the two drawn cells are judged on the schematic only, because the gmloop bench reaches inside a cell by name and the extraction is flat. The node 1 termination cell, which V1 drives at the same peak current, stands in for them. In a run of the ac bench at tt on the extracted gmc_int2, code 3 gives 48.62 kHz where the schematic gave 49.97 kHz, and the trim search still keeps code 3 (code 2 gives 52.00 kHz). The int_cmfb bench of the extracted integrator alone gives a common-mode phase margin of 72.9° at tt, 75.2° at ss_cold and 69.9° at ff_hot (`signoff run signoff/gmc_int2.toml`).
