@@ -2,8 +2,15 @@
 .subckt gmc_gm inp inn outp outn cmc vbn vbnc vbp vbpc vdd vss
 
 * tails, 2.0 uA each
-xmta sa vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3 ; three bias units, 240 um2 keeps flicker off the loop node
-xmtb sb vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3 ; matches xmta
+xmta ta vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3 ; three bias units, 240 um2 keeps flicker off the loop node
+xmtb tb vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3 ; matches xmta
+
+* tail cascodes
+* Without them the tails' output conductance turns a common-mode rise at the
+* sources into output current, and a termination cell feeds its node back
+* positively.
+xmtca sa vbpc ta vdd sg13_hv_pmos w=12u l=1u ; current density of the output cascodes, 0.15 V to spare at ss_cold with V1 at full scale
+xmtcb sb vbpc tb vdd sg13_hv_pmos w=12u l=1u ; matches xmtca
 
 * input pair, each in its own well tied to its source
 xmia da inp sa sa sg13_hv_pmos w=20u l=2u ; weak inversion at 0.667 uA, low Vsg for headroom at ss_cold
