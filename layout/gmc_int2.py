@@ -25,6 +25,11 @@ LAYERS = {
 TRACK = 0.8
 VIA = 0.19
 
+# main capacitor unit side
+# The 16 units of this side have the area of xc2 in cells/gmc_int2.spice (74u x 74u), so
+# a new xc2 takes a new side here.
+CAP_UNIT = 18.5
+
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
@@ -234,8 +239,10 @@ class Row:
 def transconductor(cell, inp, inn, outp, outn):
     p = cell + "_"
     return {
-        "ta": Device("p", 4, 20, ["vdd", p + "sa"], "vbp"),
-        "tb": Device("p", 4, 20, ["vdd", p + "sb"], "vbp"),
+        "ta": Device("p", 4, 20, ["vdd", p + "ta"], "vbp"),
+        "tb": Device("p", 4, 20, ["vdd", p + "tb"], "vbp"),
+        "tca": Device("p", 6, 1, [p + "ta", p + "sa"], "vbpc"),
+        "tcb": Device("p", 6, 1, [p + "tb", p + "sb"], "vbpc"),
         "oa": Device("p", 4, 20, ["vdd", p + "oa"], "cmc"),
         "ob": Device("p", 4, 20, ["vdd", p + "ob"], "cmc"),
         "coa": Device("p", 8, 1, [p + "oa", outp], "vbpc"),
@@ -271,6 +278,8 @@ def both(order):
 # gm strip rows, top down
 tails = Row("tails", "n", [dummy("p", 4, 20)] + both({
     "a": ["ta", "tb", "tb", "ta", "ta", "tb"], "b": ["tb", "ta", "ta", "tb", "tb", "ta"]}) + [dummy("p", 4, 20)])
+tail_cascodes = Row("tail_cascodes", "n", [dummy("p", 6, 1)] + both({
+    "a": ["tca", "tcb", "tcb", "tca"], "b": ["tcb", "tca", "tca", "tcb"]}) + [dummy("p", 6, 1)])
 outputs = Row("outputs", "n", [dummy("p", 4, 20)] + both({
     "a": ["coa", "oa", "ob", "ob", "oa", "cob"], "b": ["coa", "oa", "ob", "ob", "oa", "cob"]}) + [dummy("p", 4, 20)])
 inputs = Row("inputs", "p", [
@@ -313,7 +322,7 @@ cmfb_n = Row("cmfb_n", "p", [
     Device("n", 2, 20, ["vss", "c_dref"], "c_dref"),
     dummy("n", 2, 20)])
 
-ROWS = [cmfb_n, cmfb_in, cmfb_p, resistors, cascodes, loads, inputs, outputs, tails]
+ROWS = [cmfb_n, cmfb_in, cmfb_p, resistors, cascodes, loads, inputs, outputs, tail_cascodes, tails]
 
 
 # capacitor strip
@@ -321,7 +330,7 @@ ROWS = [cmfb_n, cmfb_in, cmfb_p, resistors, cascodes, loads, inputs, outputs, ta
 class Capacitors:
     """Main capacitor as 4 x 4 units inside a ring of dummy units, and the two CMFB capacitors."""
 
-    UNIT = 18.5
+    UNIT = CAP_UNIT
     GAP = 2.0
     CENTRE_GAP = 5.0
 
