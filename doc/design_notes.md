@@ -40,6 +40,10 @@ The gmloop bench judges one loop at rest and at both signs of the peak feedback 
 
 layout/gmc_int2.py draws gmc_int2 with the kit's PCells (`make layout`, picture in doc/gmc_int2_layout.png). Every device row sits in its own guard ring and has a channel of Metal3 tracks above it for the gates and one below it for the sources and drains, reached by Metal2 straps. A net that appears in more than one channel runs on its own Metal4 spine at the right edge, where every port is labelled. The main capacitor is 16 units of 18.5 µm (the same 5476 µm² as one 74 µm square) in a ring of 20 shorted dummy units tied to vss, and its top plates leave on TopMetal1 through a wider centre gap. The 16 rppd segments alternate between the two cells, with a shorted dummy at each end.
 
+The tail cascodes (xmtca, xmtcb) have their own n-well row between the output sources and the tails. Each is drawn as two 6 µm halves that LVS merges into one 12 µm device. They are placed ABBA in each cell, mirrored in the second cell as the tails are, with a shorted dummy at each end of the row.
+
+The unit side of the main capacitor is CAP_UNIT near the top of the script. The 16 units must keep the area of xc2 in cells/gmc_int2.spice, so when you resize xc2 you change CAP_UNIT with it. The rows above the capacitor move with its height.
+
 The kit's MOS PCells draw no gate contact, because their poly ends 0.18 µm beyond the active. The script extends each gate and draws its contact above the device.
 
 ## LU.a on the long CMFB input devices
@@ -56,4 +60,14 @@ Once the fixture stopped including cells/gmc_int2.spice, the cmfb bench failed w
 
 ## Node 2 after extraction
 
-The extraction puts 138 fF between v2p and v2n and 128 fF (v2n) and 91 fF (v2p) to vss, against the 24 fF a side that the wiring estimate assumed. Much of it is the plate edges of the 16 capacitor units, whose perimeter is four times that of one 74 µm square, and the long parallel v2p and v2n tracks and spines. The local loops of the two drawn cells are judged on the schematic only, because the gmloop bench reaches inside a cell by name and the extraction is flat. The node 1 termination cell, which V1 drives at the same peak current, stands in for them. In a run of the ac bench at tt on the extracted gmc_int2, code 3 gives 48.62 kHz where the schematic gave 49.97 kHz, and the trim search still keeps code 3 (code 2 gives 52.00 kHz). The int_cmfb bench of the extracted integrator alone gives a common-mode phase margin of 72.9° at tt, 75.2° at ss_cold and 69.9° at ff_hot (`signoff run signoff/gmc_int2.toml`).
+The extraction of the layout with the tail cascodes (`signoff extract signoff/gmc_int2.toml gmc_int2`) gives the wiring capacitances below, summed over the C elements between the two nets in build/extracted/gmc_int2.spice. The cap_cmim units are not included.
+
+| Ports | p to vss (fF) | n to vss (fF) | p to n (fF) |
+|---|---|---|---|
+| v1p, v1n | 4.7 | 13.1 | 26.7 |
+| v2p, v2n | 91.0 | 129.5 | 139.1 |
+| v3p, v3n | 4.0 | 3.8 | 22.8 |
+
+At node 2 this is far above the 24 fF a side that the wiring estimate assumed. Much of it is the plate edges of the 16 capacitor units, whose perimeter is four times that of one 74 µm square, and the long parallel v2p and v2n tracks and spines. The input ports couple mostly to their neighbours in the gate channel above the input row, where the four input tracks and vdd run side by side to the spines (22.6 fF from v1p to v3n and 23.6 fF from v3p to vdd).
+
+The local loops of the two drawn cells are judged on the schematic only, because the gmloop bench reaches inside a cell by name and the extraction is flat. The node 1 termination cell, which V1 drives at the same peak current, stands in for them. In a run of the ac bench at tt on the extracted gmc_int2 (`signoff sim signoff/apu_gmc_ladder.toml ac --corner tt --samples 0`), the trim search keeps code 3, which gives a cutoff of 48.46 kHz. The int_cmfb bench of the extracted integrator alone gives a common-mode phase margin of 73.20° at tt, 75.46° at ss_cold and 70.24° at ff_hot (`signoff run signoff/gmc_int2.toml`).
