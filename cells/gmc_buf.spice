@@ -1,0 +1,28 @@
+* gmc_buf output buffer
+* Two single-ended followers are used in place of one fully differential
+* amplifier. Each follower holds its own output at its own input, so the
+* output common mode tracks V3 with no second common-mode loop to compensate.
+.subckt gmc_buf inp inn outp outn vbn vbnc vbp vbpc vdd vss
+
+* follow each half of V3
+xfp inp outp vbp vbpc vdd vss gmc_buf_side
+xfn inn outn vbp vbpc vdd vss gmc_buf_side
+.ends
+
+.subckt gmc_buf_side in out vbp vbpc vdd vss
+
+* tail, four PMOS units (2.67 uA)
+xmt t vbp vdd vdd sg13_hv_pmos w=4u l=20u m=4 ; 2.67 uA gives 1 V/us into the 2 pF and xcc
+xmtc s vbpc t vdd sg13_hv_pmos w=8u l=1u m=4 ; cascode as in the cells, keeps the tail current flat over the input swing
+
+* input pair, each in the well tied to its source
+xmi d in s s sg13_hv_pmos w=120u l=3u ; near weak inversion for 25 uS, and 360 um2 of gate against flicker
+xmf out out s s sg13_hv_pmos w=120u l=3u ; matches xmi, its gate closes the unity-gain loop
+
+* mirror load
+xmd d d vss vss sg13_hv_nmos w=2u l=8u ; narrow, so its gm and flicker refer little noise to the input
+xmo out d vss vss sg13_hv_nmos w=2u l=8u ; matches xmd, long for about 60 dB of open-loop gain
+
+* output capacitor
+xcc out vss cap_cmim w=18.3u l=18.3u ; 0.5 pF holds the crossover below the mirror pole with the ADC capacitor off
+.ends
