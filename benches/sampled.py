@@ -1,0 +1,127 @@
+#!/usr/bin/env python3
+"""Gain and harmonic distortion of a tone read from an ADC's held samples."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class RecordError(Exception):
+    pass
+
+
+def read_record(path):
+    """Return time, input, held output and track gate of a 'time vin time vheld time vtrack' record."""
+    if not os.path.isfile(path):
+        raise RecordError(f"no record at {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 6:
+                raise RecordError(f"{path}:{number}: expected 6 columns, found {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise RecordError(f"{path}:{number}: not a number: {line.strip()}")
+    if len(rows) < 16:
+        raise RecordError(f"{path}: only {len(rows)} rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: NaN or infinite value")
+    if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
+        raise RecordError(f"{path}: the time columns differ")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return time, data[:, 1], data[:, 3], data[:, 5]
+
+
+def track_ends(time, track):
+    """Times at which the track gate falls through the middle of its swing."""
+    low, high = np.min(track), np.max(track)
+    if high - low < 0.5:
+        raise RecordError(f"the track gate swings only {high - low:.3g} V")
+    level = (low + high) / 2
+    above = track > level
+    edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    if edges.size < 2:
+        raise RecordError("fewer than two track phases in the record")
+    fraction = (track[edges] - level) / (track[edges] - track[edges + 1])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def samples(time, vin, vheld, track, hold):
+    """Input at each track end and the held output a hold time later, with the sample period."""
+    ends = track_ends(time, track)
+    ends = ends[ends + hold <= time[-1]]
+    spacing = np.diff(ends)
+    period = float(np.median(spacing))
+    if np.max(np.abs(spacing - period)) > 0.01 * period:
+        raise RecordError("the track phases are not evenly spaced")
+    if hold >= period:
+        raise RecordError(f"hold time {hold:g} s is not shorter than the sample period {period:g} s")
+    return np.interp(ends, time, vin), np.interp(ends + hold, time, vheld), period
+
+
+def analyse(vin, vout, period, frequency, periods, count):
+    """Gain in dB and THD in dB over the last whole tone periods of a sampled record."""
+    per_period = 1.0 / (frequency * period)
+    points = round(per_period)
+    if abs(per_period - points) > 1e-3 * per_period:
+        raise RecordError(f"{per_period:.4f} samples a tone period is not a whole number")
+    total = periods * points
+    if vout.size < total:
+        raise RecordError(f"{vout.size} samples are fewer than {periods} tone periods ({total})")
+    bins = periods * np.arange(1, count + 1)
+    if bins[-1] >= total / 2:
+        raise RecordError(f"harmonic {count} lies above half the sample rate")
+    out = np.abs(np.fft.rfft(vout[-total:]))[bins] * 2.0 / total
+    inp = np.abs(np.fft.rfft(vin[-total:]))[bins[0]] * 2.0 / total
+    if out[0] <= 0 or inp <= 0:
+        raise RecordError("no fundamental in the record")
+    gain_db = 20 * math.log10(out[0] / inp)
+    thd_db = 20 * math.log10(math.sqrt(np.sum(out[1:] ** 2)) / out[0])
+    return gain_db, thd_db
+
+
+def measure(path, frequency, periods, hold, count):
+    print(f"reading {path}", file=sys.stderr)
+    time, vin, vheld, track = read_record(path)
+    sampled_in, sampled_out, period = samples(time, vin, vheld, track, hold)
+    print(f"{sampled_out.size} samples at {1e-3 / period:.2f} kS/s", file=sys.stderr)
+    return analyse(sampled_in, sampled_out, period, frequency, periods, count)
+
+
+def main(argv=None):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--gain-file", default=os.path.join(folder, "adc_1k.txt"))
+    parser.add_argument("--gain-freq", type=float, default=1e3)
+    parser.add_argument("--gain-periods", type=int, default=1)
+    parser.add_argument("--thd-file", default=os.path.join(folder, "adc_5k.txt"))
+    parser.add_argument("--thd-freq", type=float, default=5e3)
+    parser.add_argument("--thd-periods", type=int, default=2)
+    parser.add_argument("--hold", type=float, default=0.25e-6, help="read delay after the track end (s)")
+    parser.add_argument("--harmonics", type=int, default=9)
+    args = parser.parse_args(argv)
+
+    try:
+        gain_1k_db, _ = measure(args.gain_file, args.gain_freq, args.gain_periods, args.hold, args.harmonics)
+        gain_5k_db, thd_db = measure(args.thd_file, args.thd_freq, args.thd_periods, args.hold, args.harmonics)
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"gain_1k_db = {gain_1k_db:.4f}")
+    print(f"gain_5k_db = {gain_5k_db:.4f}")
+    print(f"thd_db = {thd_db:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
