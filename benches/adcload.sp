@@ -24,18 +24,20 @@ xrstin rst rsti 0 0 sg13_hv_nmos w=1u l=0.45u
 .include benches/include/cm_check.sp
 
 .control
-* record 1 kHz over one whole period after 0.1 ms of settling
-tran 10n 1.1m 0 50n
+* record 1 kHz, 50 us to settle and then 40 samples for the sine fit
+save v(inp) v(inn) v(adcp) v(adcn) v(trk)
+tran 10n 150u 0 0.2u
 let vin = v(inp) - v(inn)
 let vheld = v(adcp) - v(adcn)
 wrdata adc_1k.txt vin vheld v(trk)
 
-* record 5 kHz over two whole periods
+* record 5 kHz, 50 us to settle and then one whole period of 80 samples
 alterparam tone_freq=5k
 reset
 optran 0 0 0 100n 300u 0
 option temp=$trim_temp
-tran 10n 0.5m 0 50n
+save v(inp) v(inn) v(adcp) v(adcn) v(trk)
+tran 10n 250u 0 0.2u
 let vin = v(inp) - v(inn)
 let vheld = v(adcp) - v(adcn)
 wrdata adc_5k.txt vin vheld v(trk)

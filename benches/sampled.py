@@ -57,7 +57,7 @@ def track_ends(time, track):
 
 
 def samples(time, vin, vheld, track, hold):
-    """Input at each track end and the held output a hold time later, with the sample period."""
+    """Track-end times, the input there, the held output a hold time later, and the sample period."""
     ends = track_ends(time, track)
     ends = ends[ends + hold <= time[-1]]
     spacing = np.diff(ends)
@@ -66,11 +66,32 @@ def samples(time, vin, vheld, track, hold):
         raise RecordError("the track phases are not evenly spaced")
     if hold >= period:
         raise RecordError(f"hold time {hold:g} s is not shorter than the sample period {period:g} s")
-    return np.interp(ends, time, vin), np.interp(ends + hold, time, vheld), period
+    return ends, np.interp(ends, time, vin), np.interp(ends + hold, time, vheld), period
 
 
-def analyse(vin, vout, period, frequency, periods, count):
-    """Gain in dB and THD in dB over the last whole tone periods of a sampled record."""
+def sine_amplitude(times, values, frequency):
+    """Amplitude of a sine of known frequency fitted with an offset (three-parameter fit)."""
+    phase = 2 * math.pi * frequency * times
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(phase)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, values, rcond=None)
+    if rank < 3:
+        raise RecordError("the fit window is too short to separate the sine from its offset")
+    return math.hypot(coefficients[0], coefficients[1])
+
+
+def gain(times, vin, vout, frequency, count):
+    """Gain in dB from sine fits to the last count samples of input and output."""
+    if vout.size < count:
+        raise RecordError(f"{vout.size} samples are fewer than the {count} to fit")
+    inp = sine_amplitude(times[-count:], vin[-count:], frequency)
+    out = sine_amplitude(times[-count:], vout[-count:], frequency)
+    if out <= 0 or inp <= 0:
+        raise RecordError("no tone in the record")
+    return 20 * math.log10(out / inp)
+
+
+def distortion(vout, period, frequency, periods, count):
+    """THD in dB over the last whole tone periods of a coherently sampled record."""
     per_period = 1.0 / (frequency * period)
     points = round(per_period)
     if abs(per_period - points) > 1e-3 * per_period:
@@ -82,20 +103,17 @@ def analyse(vin, vout, period, frequency, periods, count):
     if bins[-1] >= total / 2:
         raise RecordError(f"harmonic {count} lies above half the sample rate")
     out = np.abs(np.fft.rfft(vout[-total:]))[bins] * 2.0 / total
-    inp = np.abs(np.fft.rfft(vin[-total:]))[bins[0]] * 2.0 / total
-    if out[0] <= 0 or inp <= 0:
+    if out[0] <= 0:
         raise RecordError("no fundamental in the record")
-    gain_db = 20 * math.log10(out[0] / inp)
-    thd_db = 20 * math.log10(math.sqrt(np.sum(out[1:] ** 2)) / out[0])
-    return gain_db, thd_db
+    return 20 * math.log10(math.sqrt(np.sum(out[1:] ** 2)) / out[0])
 
 
-def measure(path, frequency, periods, hold, count):
+def read_samples(path, hold):
     print(f"reading {path}", file=sys.stderr)
     time, vin, vheld, track = read_record(path)
-    sampled_in, sampled_out, period = samples(time, vin, vheld, track, hold)
-    print(f"{sampled_out.size} samples at {1e-3 / period:.2f} kS/s", file=sys.stderr)
-    return analyse(sampled_in, sampled_out, period, frequency, periods, count)
+    result = samples(time, vin, vheld, track, hold)
+    print(f"{result[2].size} samples at {1e-3 / result[3]:.2f} kS/s", file=sys.stderr)
+    return result
 
 
 def main(argv=None):
@@ -103,17 +121,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gain-file", default=os.path.join(folder, "adc_1k.txt"))
     parser.add_argument("--gain-freq", type=float, default=1e3)
-    parser.add_argument("--gain-periods", type=int, default=1)
+    parser.add_argument("--gain-samples", type=int, default=40, help="samples in the sine fit")
     parser.add_argument("--thd-file", default=os.path.join(folder, "adc_5k.txt"))
     parser.add_argument("--thd-freq", type=float, default=5e3)
-    parser.add_argument("--thd-periods", type=int, default=2)
+    parser.add_argument("--thd-periods", type=int, default=1, help="whole tone periods in the FFT")
+    parser.add_argument("--thd-samples", type=int, default=80, help="samples in the sine fit")
     parser.add_argument("--hold", type=float, default=0.25e-6, help="read delay after the track end (s)")
     parser.add_argument("--harmonics", type=int, default=9)
     args = parser.parse_args(argv)
 
     try:
-        gain_1k_db, _ = measure(args.gain_file, args.gain_freq, args.gain_periods, args.hold, args.harmonics)
-        gain_5k_db, thd_db = measure(args.thd_file, args.thd_freq, args.thd_periods, args.hold, args.harmonics)
+        times, vin, vout, _ = read_samples(args.gain_file, args.hold)
+        gain_1k_db = gain(times, vin, vout, args.gain_freq, args.gain_samples)
+        times, vin, vout, period = read_samples(args.thd_file, args.hold)
+        gain_5k_db = gain(times, vin, vout, args.thd_freq, args.thd_samples)
+        thd_db = distortion(vout, period, args.thd_freq, args.thd_periods, args.harmonics)
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

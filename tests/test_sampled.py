@@ -59,8 +59,8 @@ def run(gain_path, thd_path, *extra):
 
 
 def records(tmp_path, gain_amplitude=0.2, thd_amplitude=0.4, third=0.0, second=0.0):
-    write(tmp_path / "adc_1k.txt", build(1e3, 1.1e-3, gain_amplitude))
-    write(tmp_path / "adc_5k.txt", build(5e3, 0.5e-3, thd_amplitude, third, second))
+    write(tmp_path / "adc_1k.txt", build(1e3, 0.15e-3, gain_amplitude))
+    write(tmp_path / "adc_5k.txt", build(5e3, 0.25e-3, thd_amplitude, third, second))
     return tmp_path / "adc_1k.txt", tmp_path / "adc_5k.txt"
 
 
@@ -87,11 +87,20 @@ def test_clean_tone_has_no_distortion(tmp_path):
 
 
 def test_held_value_is_read_not_the_tracking_one():
-    time, vin, vheld, track = build(5e3, 0.5e-3, 0.4)
-    sampled_in, sampled_out, period = sampled.samples(time, vin, vheld, track, 0.25e-6)
+    time, vin, vheld, track = build(5e3, 0.25e-3, 0.4)
+    ends, sampled_in, sampled_out, period = sampled.samples(time, vin, vheld, track, 0.25e-6)
     assert period == pytest.approx(PERIOD, rel=1e-6)
-    ends = TRACK_END + PERIOD * np.arange(sampled_out.size)
-    assert sampled_out == pytest.approx(output(ends, 5e3, 0.4), abs=1e-9)
+    expected = TRACK_END + PERIOD * np.arange(sampled_out.size)
+    assert ends == pytest.approx(expected, abs=1e-12)
+    assert sampled_out == pytest.approx(output(expected, 5e3, 0.4), abs=1e-9)
+
+
+def test_fit_over_part_of_a_period():
+    times = 51.35e-6 + PERIOD * np.arange(40)
+    vin = 0.4 * np.sin(2 * math.pi * 1e3 * times) + 0.003
+    vout = 0.1 * np.sin(2 * math.pi * 1e3 * times - 0.2) - 0.01
+    assert sampled.gain(times, vin, vout, 1e3, 40) == pytest.approx(-12.0412, abs=1e-3)
+    assert sampled.gain(times, vout, vin, 1e3, 40) == pytest.approx(12.0412, abs=1e-3)
 
 
 def test_missing_record_fails(tmp_path):
@@ -102,8 +111,13 @@ def test_missing_record_fails(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write(tmp_path / "adc_1k.txt", build(1e3, 0.6e-3, 0.4))
-    write(tmp_path / "adc_5k.txt", build(5e3, 0.5e-3, 0.4))
+    write(tmp_path / "adc_1k.txt", build(1e3, 0.15e-3, 0.4))
+    write(tmp_path / "adc_5k.txt", build(5e3, 0.15e-3, 0.4))
+    code, figures = run(tmp_path / "adc_1k.txt", tmp_path / "adc_5k.txt")
+    assert code != 0
+    assert figures == {}
+    write(tmp_path / "adc_1k.txt", build(1e3, 0.08e-3, 0.4))
+    write(tmp_path / "adc_5k.txt", build(5e3, 0.25e-3, 0.4))
     code, figures = run(tmp_path / "adc_1k.txt", tmp_path / "adc_5k.txt")
     assert code != 0
     assert figures == {}
@@ -112,9 +126,9 @@ def test_short_record_fails(tmp_path):
 def test_nan_fails(tmp_path):
     gain_path, thd_path = records(tmp_path)
     lines = thd_path.read_text().splitlines()
-    words = lines[3000].split()
+    words = lines[9000].split()
     words[3] = "nan"
-    lines[3000] = "  ".join(words)
+    lines[9000] = "  ".join(words)
     thd_path.write_text("\n".join(lines) + "\n")
     code, figures = run(gain_path, thd_path)
     assert code != 0
@@ -139,7 +153,7 @@ def test_tone_off_the_sample_grid_fails(tmp_path):
 
 def test_record_without_clock_fails(tmp_path):
     gain_path, thd_path = records(tmp_path)
-    time, vin, vheld, _ = build(5e3, 0.5e-3, 0.4)
+    time, vin, vheld, _ = build(5e3, 0.25e-3, 0.4)
     write(thd_path, (time, vin, vheld, np.zeros_like(time)))
     code, figures = run(gain_path, thd_path)
     assert code != 0
