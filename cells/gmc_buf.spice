@@ -16,12 +16,12 @@ xmt t vbp vdd vdd sg13_hv_pmos w=4u l=20u m=4 ; 2.67 uA gives 1 V/us into the 2 
 xmtc s vbpc t vdd sg13_hv_pmos w=8u l=1u m=4 ; cascode as in the cells, keeps the tail current flat over the input swing
 
 * input pair, each in the well tied to its source
-xmi d in s s sg13_hv_pmos w=80u l=2u ; near weak inversion for gm, 160 um2 of gate against flicker
-xmf out out s s sg13_hv_pmos w=80u l=2u ; matches xmi, its gate closes the unity-gain loop
+xmi d in s s sg13_hv_pmos w=30u l=0.75u ; W/L 40 for gm near weak inversion, short to keep the gate charge that the ADC's reset kicks back into node 3 small
+xmf out out s s sg13_hv_pmos w=30u l=0.75u ; matches xmi, its gate closes the unity-gain loop
 
 * mirror load
 xmd d d vss vss sg13_hv_nmos w=2u l=16u ; narrow and long, so little of its noise refers to the input
-xmo out d vss vss sg13_hv_nmos w=2u l=16u ; matches xmd, long for 60 dB of open-loop gain
+xmo out d vss vss sg13_hv_nmos w=2u l=16u ; matches xmd, long so the output resistance is set by the short input pair
 
 * output capacitor
 xcc out vss cap_cmim w=18.3u l=18.3u ; 0.5 pF holds the crossover below the mirror pole with the ADC capacitor off
