@@ -35,3 +35,23 @@ The gmloop bench judges one loop at rest and at both signs of the peak feedback 
 ## Operating points from the transient fallback
 
 `signoff run` notes on every whole-filter bench that an operating point converged only by the transient fallback, so a node may float or be unsettled. That is the 300 µs transient chosen above. The common-mode check after each operating point, which prints no figure unless every node is within 50 mV of vcm, stands in for it. In the whole run of the README table every node sat within 2.3 mV of vcm at the three corners and within 15.6 mV in the mismatch samples.
+
+## The buffer loop probe named a port net
+
+The first bufloop run stopped at the common-mode check with the output common mode 0.60 V from vcm. The probe named the follower's output xdut.xbuf.xfp.out, but out is a port of gmc_buf_side, and ngspice knows that net only by its top-level name outp. The probe source went to a new floating node instead, and the gate of the feedback device floated. The probe now names its driver outp and its load xdut.xbuf.xfp.fb, the split gate inside the cloned follower.
+
+## A block loop overstated the buffer's bandwidth
+
+A first block bench of one follower, driven from an ideal source and broken at the feedback gate by a large inductor, gave 1.77 MHz and 87° with the ADC capacitor on, and 7.9 MHz and 71° with it off (input pair 120 µm by 3 µm). In the whole filter, bufloop at tt gave 1.14 MHz and 75°. The feedback device's gate capacitance loads the output in the real loop, and node 3 is no AC ground for the input device, because C3 floats between the two halves. A block bench with Tian's probe and a replica of node 3 (C3, 0.5 pF a side to ground, 300 kΩ) then agreed with the whole filter within 10 %, and it was used for the sizing that followed.
+
+## The first switched-load transient was too slow
+
+A record of one whole 1 kHz period (1.1 ms) had not finished after 12 minutes at tt. Each clock edge costs about 40 time steps and each 2.5 µs period has four, so the transient runs at about 1 s of CPU per simulated µs. The 1 kHz gain is now a three-parameter sine fit to 40 held samples (100 µs) after 50 µs of settling, and the THD comes from one whole 5 kHz period (80 samples) after the same 50 µs. On a 250 µs record at tt, fits over 40, 60 and 80 samples agreed within 0.0002 dB. A window that started 25 µs earlier still held the start-up transient at −73 dB.
+
+## Kick-back from the ADC's reset raised the sampled distortion
+
+With an input pair of 80 µm by 2 µm, adcload at tt gave −87.4 dB THD, while the tone bench with the fixed 2 pF gave −94.8 dB. Node 3 itself, read at the track ends, already had its third harmonic at −87.6 dB, although the continuous node 3 gave −94.0 dB, and the buffer and the track switch together added less than −108 dB. When the track switch connects a capacitor that was reset to vcm, the follower slews, its source node moves, and the input device's gate capacitance kicks node 3 by up to 4.7 mV. The kick is not linear in the signal, and its trace is still on node 3 at the end of the track phase. A 1 to 3 pF capacitor on the source node reduced the kick but slowed the loop, so the held samples got worse (−80.5 dB with 3 pF), and with 1 pF at the output and 1 or 2 pF on the source node the 300 µs operating-point transient stopped with a time step too small. The fix keeps the W/L of the input pair at 40 and shrinks its gate area to a seventh (30 µm by 0.75 µm), which brought the kick down to 1.0 mV and the THD of the held samples to −94.0 dB in a scratch run at tt with code 3. The short input devices set the open-loop gain to 54 dB, a static gain error of 0.2 %.
+
+## The buffer slewed below 1 V/µs at ss_cold
+
+With four tail units (2.67 µA) and 0.5 pF at the output, a 0.4 V step into the ADC switch and 2 pF rose at 1.00 V/µs at tt and 0.93 V/µs at ss_cold (20 % to 80 %, block bench). A quarter unit on vbp (2.83 µA a side) and an output capacitor of 0.3 pF give 1.15 V/µs at tt, 1.07 V/µs at ss_cold and 1.24 V/µs at ff_hot, while the phase margin with the ADC capacitor off stays at 65°.
