@@ -8,7 +8,7 @@ BENCH ?= ac
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all setup main bench gm test signoff check clean
+.PHONY: all setup main bench gm cmgain crossings overload test signoff check clean
 
 all: main
 
@@ -32,6 +32,12 @@ bench: setup
 # dc transconductance of one cell at every corner
 gm:
 	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) gm --corner $$corner || exit 1; done
+
+# every bench at the 16 crossing points and the +7 % passive point, outside CI
+JOBS ?= 2
+POINTS ?=
+crossings: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --jobs $(JOBS) --points "$(POINTS)" --out build/crossings
 
 # tests of the project's own code, then the whole sign-off
 test: setup

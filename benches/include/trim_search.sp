@@ -49,7 +49,7 @@ repeat 5
     alterparam trim_b1=$trim_s1
     alterparam trim_b0=$trim_s0
     reset
-    optran 0 0 0 100n 300u 0
+    optran 0 1 1 100n 300u 0
     option temp=27
     ac dec 40 1k 10meg
     let trim_gain = db((v(outp) - v(outn))/(v(inps) - v(inns)))
@@ -94,7 +94,19 @@ alterparam trim_b1=$trim_s1
 alterparam trim_b0=$trim_s0
 alterparam vdd=$trim_vdd
 reset
-optran 0 0 0 100n 300u 0
+optran 0 1 1 100n 300u 0
 option temp=$trim_temp
 echo "trim_code = $trim_code"
+
+* print the bracketing codes that were measured
+if $trim_low ge 0
+  let trim_vec = $trim_f_low/1000
+  echo "trim_code_low = $trim_low"
+  echo "trim_cutoff_low_khz = $&trim_vec"
+end
+if $trim_high ge 0
+  let trim_vec = $trim_f_high/1000
+  echo "trim_code_high = $trim_high"
+  echo "trim_cutoff_high_khz = $&trim_vec"
+end
 .endc
