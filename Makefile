@@ -36,8 +36,17 @@ gm:
 # every bench at the 16 crossing points and the +7 % passive point, outside CI
 JOBS ?= 2
 POINTS ?=
+BENCHES ?=
 crossings: setup
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --jobs $(JOBS) --points "$(POINTS)" --out build/crossings
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --jobs $(JOBS) --points "$(POINTS)" --benches "$(BENCHES)" --out build/crossings
+
+# common-mode gain of a termination cell at every corner
+cmgain:
+	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) cmgain --corner $$corner --samples 0 --out build/cmgain/$$corner || exit 1; done
+
+# overload recovery at the specification's corners
+overload: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --benches overload --points "tt ss_cold ff_hot" --jobs $(JOBS) --out build/overload
 
 # tests of the project's own code, then the whole sign-off
 test: setup

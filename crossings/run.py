@@ -39,10 +39,23 @@ def read_points(config):
     return points
 
 
+def included(config):
+    include = config.get("include", [])
+    return [include] if isinstance(include, str) else include
+
+
+def known_points(config):
+    """Every corner of the configuration and of the files that it includes."""
+    points = [corner["name"] for corner in config.get("corner", [])]
+    for path in included(config):
+        points += known_points(read_toml(path))
+    return points
+
+
 def default_benches(config):
     """The whole-filter benches, with bufloop once the included configuration has it."""
     names = set()
-    for path in [config.get("include", "")] if isinstance(config.get("include"), str) else config.get("include", []):
+    for path in included(config):
         names |= {bench["name"] for bench in read_toml(path).get("bench", [])}
     benches = ["ac", "tone", "cmfb", "gmloop", "startup", "bufloop"]
     return [bench for bench in benches if bench in names or bench != "bufloop"]
@@ -94,8 +107,11 @@ def parse_figures(text, bench, point):
 
 
 def failure_reason(text):
-    """The most telling line of a run that printed no figure."""
+    """The most telling line of a run that printed no figure: the bench's own errors first."""
     lines = [line.strip() for line in text.splitlines() if line.strip()]
+    own = [line for line in lines if line.startswith("error:")]
+    if own:
+        return "; ".join(dict.fromkeys(own))[:300]
     for line in reversed(lines):
         if re.search(r"error|fail|nan|not settled|timed out", line, re.IGNORECASE):
             return line[:160]
@@ -119,14 +135,13 @@ def table_rows(point, bench, figures, reason, rows):
     out = []
     bench_rows = [row for row in rows if row["bench"] == bench]
     if not bench_rows:
-        bench_rows = [{"name": f"{bench} (no row)", "figure": None, "min": None, "max": None, "stretch": False}]
+        bench_rows = [{"name": "no row", "figure": None, "min": None, "max": None, "stretch": False}]
     for row in bench_rows:
         if figures is None:
             out.append((point, bench, row["name"], "", f"no figure: {reason}"))
             continue
         if row["figure"] is None:
-            shown = ", ".join(f"{name}={value:g}" for name, value in figures.items())
-            out.append((point, bench, row["name"], shown, "printed"))
+            out += [(point, bench, name, f"{value:g}", "printed") for name, value in figures.items()]
             continue
         value = figures.get(row["figure"])
         verdict = judge(row, value)
@@ -153,7 +168,14 @@ def run_one(config, bench, point, out_root):
     os.makedirs(out, exist_ok=True)
     with open(os.path.join(out, "sim.out"), "w") as handle:
         handle.write(text)
-    figures = parse_figures(text, bench, point)
+    log = os.path.join(out, "spec", bench, point, "run.log")
+    if os.path.isfile(log):
+        with open(log, errors="replace") as handle:
+            text += "\n" + handle.read()
+    try:
+        figures = parse_figures(text, bench, point)
+    except CrossingError as error:
+        figures, text = None, f"{text}\nerror: {error}"
     reason = failure_reason(text) if figures is None else ""
     if result.returncode != 0 and figures is not None:
         reason = f"signoff sim exit {result.returncode}"
@@ -164,7 +186,7 @@ def run_one(config, bench, point, out_root):
 
 def write_table(path, lines):
     header = "| Point | Bench | Row | Figure | Result |\n|---|---|---|---|---|\n"
-    body = "".join(f"| {' | '.join(line)} |\n" for line in lines)
+    body = "".join(f"| {' | '.join(cell.replace('|', '/') for cell in line)} |\n" for line in lines)
     with open(path, "w") as handle:
         handle.write(header + body)
 
@@ -184,7 +206,7 @@ def main(argv=None):
         rows = read_rows(read_toml(args.limits))
         points = args.points.split() or read_points(config)
         benches = args.benches.split() or default_benches(config)
-        unknown = set(points) - set(read_points(config))
+        unknown = set(points) - set(known_points(config))
         if unknown:
             raise CrossingError(f"no such point: {' '.join(sorted(unknown))}")
     except CrossingError as error:
