@@ -17,17 +17,18 @@ voutp outp 0 dc 1.2 ac 0
 voutn outn 0 dc 1.2 ac 0
 xcell inp inn outp outn cmc vbn vbnc vbp vbpc vdd 0 gmc_gm
 
-* replica tail at the cell's source voltage, for its output conductance
+* replica tail and cascode at the cell's source voltage, for their output conductance
 vtail tail 0 dc 1.9 ac 1
-xtail tail vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
+xtail ttail vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
+xtailc tail vbpc ttail vdd sg13_hv_pmos w=12u l=1u
 
 .control
 op
 let sa_dc = v(xcell.sa)
 alter vtail dc = sa_dc
 let source_v = sa_dc
-let cascode_gate_v = v(vbpc)
-print source_v cascode_gate_v
+let cascode_vsd = v(xcell.ta) - v(xcell.sa)
+print source_v cascode_vsd
 
 * drive the inputs in common mode
 ac lin 1 10 10

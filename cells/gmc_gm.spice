@@ -2,8 +2,15 @@
 .subckt gmc_gm inp inn outp outn cmc vbn vbnc vbp vbpc vdd vss
 
 * tails, three PMOS units each (2.0 uA), long for flicker
-xmta sa vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
-xmtb sb vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
+xmta ta vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
+xmtb tb vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
+
+* tail cascodes at the output cascodes' current density
+* Without them the tails' output conductance turns a common-mode rise at the
+* sources into output current, and a termination cell feeds its node back
+* positively.
+xmtca sa vbpc ta vdd sg13_hv_pmos w=12u l=1u
+xmtcb sb vbpc tb vdd sg13_hv_pmos w=12u l=1u
 
 * input pair, each in its own well tied to its source
 xmia da inp sa sa sg13_hv_pmos w=20u l=2u
