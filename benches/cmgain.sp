@@ -60,5 +60,12 @@ let cm_gain_node1 = gcm_ns/(4*go_ns)
 let cm_gain_node3 = gcm_ns/(2*go_ns)
 let cell_gain = gcm_ns/go_ns
 print gcm_ns go_ns cell_gain cm_gain_node1 cm_gain_node3 tail_gds_ns follower tail_share_pct
+
+* tail cascode margin with the inputs at the full-scale peak of V1 near cutoff
+alter vinp dc = 1.516
+alter vinn dc = 0.884
+op
+let cascode_vsd_peak = v(xcell.ta) - v(xcell.sa)
+print cascode_vsd_peak
 .endc
 .end

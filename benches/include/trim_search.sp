@@ -51,6 +51,9 @@ repeat 5
     reset
     optran 0 1 1 100n 300u 0
     option temp=27
+
+* drop old results first, so that a failed operating point cannot reuse them
+    destroy all
     ac dec 40 1k 10meg
     let trim_gain = db((v(outp) - v(outn))/(v(inps) - v(inns)))
     let trim_rel = trim_gain - trim_gain[0]

@@ -35,3 +35,36 @@ The gmloop bench judges one loop at rest and at both signs of the peak feedback 
 ## Operating points from the transient fallback
 
 `signoff run` notes on every whole-filter bench that an operating point converged only by the transient fallback, so a node may float or be unsettled. That is the 300 µs transient chosen above. The common-mode check after each operating point, which prints no figure unless every node is within 50 mV of vcm, stands in for it. In the whole run of the README table every node sat within 2.3 mV of vcm at the three corners and within 15.6 mV in the mismatch samples.
+
+## Newton from rest throws the rppd chains off
+
+The cause of the first entry was isolated with one gmc_gm and its rppd chain alone, its bias lines held by sources at their tt values (a scratch deck of the `cmgain` kind). Plain Newton from zero stopped with a singular matrix at the first inner node of the chain (xcell.r1), and the transient fallback had not finished after 10 minutes. The same deck with ideal 75.26 kΩ resistors in place of the rppd segments fell back to the transient too and finished in seconds, and gmc_bias alone also gave NaN on every node under plain Newton. So Newton from rest fails in every deck that holds the kit's MOS devices, because ngspice does not limit the steps of OSDI devices, and the first iterates reach tens of kilovolts.
+
+What the rppd chain adds is a cliff in the model. The rppd bench (`signoff sim signoff/apu_gmc_ladder.toml rppd --corner tt`) gives one segment 13.28 µS with its terminals at 0 V, 12.90 µS at 50 kV above its bulk terminal and exactly 0 at 70 kV, where its depletion pinches the body off. An iterate that far up leaves every inner node of a chain with no conductance at all, which is the singular matrix, and with no slope to pull it back, so the shunt of the first entry removed the warning but Newton still failed. The 300 µs transient from rest has the same first step. At ff process, bcs passives, −40 °C and 3.6 V that step gave NaN on every node, found by a scratch run of the whole ladder.
+
+Every operating point is now found by `optran 0 1 1 100n 300u 0`. Dynamic gmin stepping starts from zero with a large conductance on every node, so its steps stay small, then source stepping, and if both fail the 300 µs transient runs from the state that they leave. At the failing point above gmin stepping converged directly, and at tt the transient after failed stepping gave the same V1 (1.198639 V) as the transient from rest. The shunt is dropped, because with gmin stepping first it serves nothing and it loaded every inner node of every cell with 0.1 nS (the cmgain bench at tt read 4.34 nS of common-mode transconductance with it and 2.68 nS without). The ac bench at tt gave the same code 3 and 49.97 kHz as before. The common-mode check after each operating point is kept, because stepping could still land on a latched state (design review, DR2).
+
+## The termination cells fed their common mode back positively
+
+A termination cell's inputs are its own outputs crossed, so a rise of its node's common mode raises the cell's sources sa and sb by the same amount. With uncascoded tails the tail current then fell by the tail's output conductance times that rise, the local loop passed the change to the feedback devices, and the output mirrors copied it, so the cell's output pulled down less and the node rose further. The cmgain bench measures this with the loop opened (inputs and outputs held at vcm, each driven in common mode in turn) and closes it with the node's own load, four cell outputs on node 1 and two on node 3.
+
+| Uncascoded tails | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| common-mode transconductance, per side (nS) | 2.68 | 4.03 | 2.02 |
+| output conductance of one cell, per side (nS) | 0.169 | 0.199 | 0.150 |
+| tail output conductance (nS) | 2.55 | 3.87 | 1.91 |
+| share of the transconductance from the tails (%) | 95 | 96 | 94 |
+| common-mode gain, node 1 | 3.97 | 5.07 | 3.38 |
+| common-mode gain, node 3 | 7.94 | 10.1 | 6.76 |
+
+A gain above one is a right-half-plane pole in the open CMFB loop, which is why nodes 1 and 3 started near −180° in the cmfb bench. Each tail now has a PMOS cascode (w=12u l=1u, gate at vbpc, at the output cascodes' current density), and `start_phase -180` is dropped from the cmfb loops.
+
+| Cascoded tails | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| common-mode transconductance, per side (nS) | 0.141 | 0.177 | 0.125 |
+| common-mode gain, node 1 | 0.21 | 0.22 | 0.21 |
+| common-mode gain, node 3 | 0.42 | 0.44 | 0.42 |
+| cascode source-drain voltage at rest (V) | 0.82 | 0.47 | 1.18 |
+| the same with V1 at its full-scale peak near cutoff (V) | 0.51 | 0.15 | 0.87 |
+
+All figures come from `make cmgain`. Note that the cascode has only 0.15 V at ss_cold with the inputs at 1.516 and 0.884 V. In a scratch run of the same deck the output currents there were within 0.4 % of those of the uncascoded cell (0.9029 against 0.9016 µA and −1.0213 against −1.0252 µA), so the cascode still holds the tail current at that point, but it is the tightest margin in the cell.
