@@ -152,3 +152,22 @@ def test_an_unknown_point_fails(tmp_path, monkeypatch):
     (tmp_path / "limits.toml").write_text(LIMITS)
     monkeypatch.chdir(tmp_path)
     assert run.main(["--config", "crossings.toml", "--limits", "limits.toml", "--points", "ss_cold_typo"]) == 2
+
+
+def test_a_bench_without_a_row_lists_each_figure():
+    figures = {"recovery_us_low": 1.09, "recovery_us_up": 8.18}
+    lines = run.table_rows("tt", "overload", figures, "", ROWS)
+    assert lines == [("tt", "overload", "recovery_us_low", "1.09", "printed"),
+                     ("tt", "overload", "recovery_us_up", "8.18", "printed")]
+    failed = run.table_rows("tt", "overload", None, "error: cm_node1 did not return", ROWS)
+    assert failed == [("tt", "overload", "no row", "", "no figure: error: cm_node1 did not return")]
+
+
+def test_points_of_included_files_are_known(tmp_path, monkeypatch):
+    (tmp_path / "main.toml").write_text('include = "limits.toml"\n')
+    (tmp_path / "limits.toml").write_text(LIMITS + '\n[[corner]]\nname = "ss_cold"\nprocess = "ss"\n')
+    (tmp_path / "crossings.toml").write_text(CONFIG)
+    monkeypatch.chdir(tmp_path)
+    config = run.read_toml("crossings.toml")
+    assert run.read_points(config) == ["ss_wcs_m40_3v0", "ff_bcs_85_3v6"]
+    assert "ss_cold" in run.known_points(config)
