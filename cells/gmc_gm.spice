@@ -5,12 +5,12 @@
 xmta ta vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
 xmtb tb vbp vdd vdd sg13_hv_pmos w=4u l=20u m=3
 
-* tail cascodes at the output cascodes' current density
+* tail cascodes
 * Without them the tails' output conductance turns a common-mode rise at the
 * sources into output current, and a termination cell feeds its node back
 * positively.
-xmtca sa vbpc ta vdd sg13_hv_pmos w=12u l=1u
-xmtcb sb vbpc tb vdd sg13_hv_pmos w=12u l=1u
+xmtca sa vbpc ta vdd sg13_hv_pmos w=12u l=1u ; current density of the output cascodes, 0.15 V to spare at ss_cold with V1 at full scale
+xmtcb sb vbpc tb vdd sg13_hv_pmos w=12u l=1u ; matches xmtca
 
 * input pair, each in its own well tied to its source
 xmia da inp sa sa sg13_hv_pmos w=20u l=2u

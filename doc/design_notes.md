@@ -42,11 +42,13 @@ The cause of the first entry was isolated with one gmc_gm and its rppd chain alo
 
 What the rppd chain adds is a cliff in the model. The rppd bench (`signoff sim signoff/apu_gmc_ladder.toml rppd --corner tt`) gives one segment 13.28 µS with its terminals at 0 V, 12.90 µS at 50 kV above its bulk terminal and exactly 0 at 70 kV, where its depletion pinches the body off. An iterate that far up leaves every inner node of a chain with no conductance at all, which is the singular matrix, and with no slope to pull it back, so the shunt of the first entry removed the warning but Newton still failed. The 300 µs transient from rest has the same first step. At ff process, bcs passives, −40 °C and 3.6 V that step gave NaN on every node, found by a scratch run of the whole ladder.
 
-Every operating point is now found by `optran 0 1 1 100n 300u 0`. Dynamic gmin stepping starts from zero with a large conductance on every node, so its steps stay small, then source stepping, and if both fail the 300 µs transient runs from the state that they leave. At the failing point above gmin stepping converged directly, and at tt the transient after failed stepping gave the same V1 (1.198639 V) as the transient from rest. The shunt is dropped, because with gmin stepping first it serves nothing and it loaded every inner node of every cell with 0.1 nS (the cmgain bench at tt read 4.34 nS of common-mode transconductance with it and 2.68 nS without). The ac bench at tt gave the same code 3 and 49.97 kHz as before. The common-mode check after each operating point is kept, because stepping could still land on a latched state (design review, DR2).
+Every operating point is now found by `optran 0 1 1 100n 300u 0`. Dynamic gmin stepping starts from zero with a large conductance on every node, so its steps stay small, then true gmin stepping and source stepping follow, and if all of them fail the 300 µs transient runs from the state that they leave. At the failing point above gmin stepping converged directly, and at tt the transient after failed stepping gave the same V1 (1.19864 V) as the transient from rest.
+
+The shunt stays, but at 1 pS a node (`rshunt=1e12`). Without any shunt, true gmin stepping met singular matrices in the pinched chains, the transient then started from NaN, and the trim search at ss, 27 °C and 3.3 V failed at code 2 (a run of the ac bench at ss_cold). With 1 pS or 10 pS the same run converged at every code and gave 51.79 kHz at code 0. The old 0.1 nS was too large, because it loads every inner node of every cell. The sources of a cell and the seven inner nodes of its chain all follow the input common mode, so their shunts draw a current from the tails that the output mirrors copy. In the cmgain bench at tt (below) this added 1.65 nS of common-mode transconductance to the real 0.14 nS, and 1 pS adds 0.017 nS. The ac bench at tt still gives code 3 and 49.97 kHz. The trim search now clears old results before each AC run, because a failed operating point had let it measure the previous code's response again. The common-mode check after each operating point is kept, because stepping could still land on a latched state (Design review of the plan, DR2).
 
 ## The termination cells fed their common mode back positively
 
-A termination cell's inputs are its own outputs crossed, so a rise of its node's common mode raises the cell's sources sa and sb by the same amount. With uncascoded tails the tail current then fell by the tail's output conductance times that rise, the local loop passed the change to the feedback devices, and the output mirrors copied it, so the cell's output pulled down less and the node rose further. The cmgain bench measures this with the loop opened (inputs and outputs held at vcm, each driven in common mode in turn) and closes it with the node's own load, four cell outputs on node 1 and two on node 3.
+A termination cell's inputs are its own outputs crossed, so a rise of its node's common mode raises the cell's sources sa and sb by the same amount. With uncascoded tails the tail current then fell by the tail's output conductance times that rise, the local loop passed the change to the feedback devices, and the output mirrors copied it, so the cell's output pulled down less and the node rose further. The cmgain bench (`make cmgain`, without a shunt in the figures below) measures this with the loop opened (inputs and outputs held at vcm, each driven in common mode in turn) and closes it with the node's own load, four cell outputs on node 1 and two on node 3.
 
 | Uncascoded tails | tt | ss_cold | ff_hot |
 |---|---|---|---|
