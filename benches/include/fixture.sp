@@ -27,11 +27,11 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 xdut inp inn outp outn vcm iref trim2 trim1 trim0 vdd 0 gmc_ladder
 
-* find every operating point by gmin and source stepping from rest, then a 300 us transient
-* Plain Newton from zero throws the kit's MOS and rppd devices to kilovolt iterates, where the
-* rppd chains pinch off and float. Stepping starts each node from zero and often converges, and
-* where it fails the transient settles from the state it leaves. Every reset drops this setting,
-* so each reset in the benches repeats it.
+* find every operating point by a 300 us transient from rest
+* Newton and gmin stepping throw the kit's MOS and rppd devices to kilovolt
+* iterates, where the rppd chains pinch off and float, and a transient after
+* failed stepping starts from that state. Every reset drops this setting, so
+* each reset in the benches repeats it.
 .control
-optran 0 1 1 100n 300u 0
+optran 0 0 0 100n 300u 0
 .endc

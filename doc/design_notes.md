@@ -42,9 +42,9 @@ The cause of the first entry was isolated with one gmc_gm and its rppd chain alo
 
 What the rppd chain adds is a cliff in the model. The rppd bench (`signoff sim signoff/apu_gmc_ladder.toml rppd --corner tt`) gives one segment 13.28 µS with its terminals at 0 V, 12.90 µS at 50 kV above its bulk terminal and exactly 0 at 70 kV, where its depletion pinches the body off. An iterate that far up leaves every inner node of a chain with no conductance at all, which is the singular matrix, and with no slope to pull it back, so the shunt of the first entry removed the warning but Newton still failed. The 300 µs transient from rest has the same first step. At ff process, bcs passives, −40 °C and 3.6 V that step gave NaN on every node, found by a scratch run of the whole ladder.
 
-Every operating point is now found by `optran 0 1 1 100n 300u 0`. Dynamic gmin stepping starts from zero with a large conductance on every node, so its steps stay small, then true gmin stepping and source stepping follow, and if all of them fail the 300 µs transient runs from the state that they leave. At the failing point above gmin stepping converged directly, and at tt the transient after failed stepping gave the same V1 (1.19864 V) as the transient from rest.
+Two methods were tried against it. Gmin and source stepping before the transient (`optran 0 1 1 100n 300u 0`) converged directly at the point above, but at ss, bcs passives, −40 °C and 3.0 V every stepping failed and the transient then started from the state that the stepping left, with NaN on every node (the ac bench in a crossing run with that method). Without any shunt the same stepping met singular matrices in the pinched chains, and the trim search at ss, 27 °C and 3.3 V failed at code 2 (the ac bench at ss_cold). The transient from rest, `optran 0 0 0 100n 300u 0` as before, converged at both failing points once the shunt was 1 pS a node (`rshunt=1e12`) and gmc_gm had its tail cascodes (scratch runs of the whole ladder at code 3, V1 at 1.19924 V and 1.20010 V). Which of the two changes cleared the NaN at ff, −40 °C and 3.6 V was not isolated. The transient from rest is kept in every place that finds an operating point, and the crossing runs below show it at all 16 points.
 
-The shunt stays, but at 1 pS a node (`rshunt=1e12`). Without any shunt, true gmin stepping met singular matrices in the pinched chains, the transient then started from NaN, and the trim search at ss, 27 °C and 3.3 V failed at code 2 (a run of the ac bench at ss_cold). With 1 pS or 10 pS the same run converged at every code and gave 51.79 kHz at code 0. The old 0.1 nS was too large, because it loads every inner node of every cell. The sources of a cell and the seven inner nodes of its chain all follow the input common mode, so their shunts draw a current from the tails that the output mirrors copy. In the cmgain bench at tt (below) this added 1.65 nS of common-mode transconductance to the real 0.14 nS, and 1 pS adds 0.017 nS. The ac bench at tt still gives code 3 and 49.97 kHz. The trim search now clears old results before each AC run, because a failed operating point had let it measure the previous code's response again. The common-mode check after each operating point is kept, because stepping could still land on a latched state (Design review of the plan, DR2).
+The shunt stays at 1 pS a node, because the old 0.1 nS loaded every inner node of every cell. The sources of a cell and the seven inner nodes of its chain all follow the input common mode, so their shunts draw a current from the tails that the output mirrors copy. In the cmgain bench at tt (below) 0.1 nS added 1.65 nS of common-mode transconductance to the real 0.14 nS, and 1 pS adds 0.017 nS. The trim search now clears old results before each AC run, because a failed operating point had let it measure the previous code's response again. The common-mode check after each operating point is kept, because the transient could still settle in a latched state (Design review of the plan, DR2).
 
 ## The termination cells fed their common mode back positively
 
@@ -71,7 +71,7 @@ A gain above one is a right-half-plane pole in the open CMFB loop, which is why 
 
 All figures come from `make cmgain`. Note that the cascode has only 0.15 V at ss_cold with the inputs at 1.516 and 0.884 V. In a scratch run of the same deck the output currents there were within 0.4 % of those of the uncascoded cell (0.9029 against 0.9016 µA and −1.0213 against −1.0252 µA), so the cascode still holds the tail current at that point, but it is the tightest margin in the cell.
 
-No row suffered from the cascodes. The rows below were run with the cascoded cell on the schematic netlists by `python crossings/run.py --config crossings/crossings.toml --benches "cmfb ac tone noise gmloop" --points "ss_cold tt ff_hot" --out build/rows`, and the earlier figures are those of the README table. The tone bench at ss_cold is the headroom case (3.0 V, −40 °C, 400 mV peak differential).
+No row suffered from the cascodes. The rows below were run with the cascoded cell on the schematic netlists by `python crossings/run.py --config crossings/crossings.toml --benches "cmfb ac tone noise gmloop" --points "ss_cold tt ff_hot" --out build/rows`, and the earlier figures are those of the README table. The tone bench at ss_cold is the headroom case (3.0 V, −40 °C, 400 mV peak differential). These rows found their operating points by stepping before the transient, the method that was later dropped (see the entry above).
 
 | Row | tt | ss_cold | ff_hot | Earlier worst |
 |---|---|---|---|---|
