@@ -84,3 +84,18 @@ No row suffered from the cascodes. The rows below were run with the cascoded cel
 | gm_loop_phase_margin (°) | 62.7 | 63.1 | 62.7 | 61.5 |
 
 The cmfb loops of nodes 1 and 3 now start near 0° like node 2, and the trim codes are unchanged (3, 0 and 7). Note that the drawn copies of gmc_gm must add the two cascodes, and that the passband gain moved from −0.007 dB to −0.002 dB because the shunt fell from 0.1 nS to 1 pS a node.
+
+## Crossing runs
+
+The crossing configuration (crossings/crossings.toml) adds 16 corners to the specification's own: ss and ff process, all passives wcs or all bcs, −40 and 85 °C, 3.0 and 3.6 V. A 17th point, tt_rc_plus7, puts rppd and cap_cmim 7 % above typical through the kit's own parameters (`rsh_rppd = 278.2`, `cap_carea = 1.605e-15`, `cap_cpara = 1.07`), which override the kit's values (the gm bench there reads R = 644.1 kΩ against 602.06 kΩ at tt). `make crossings` runs ac, tone, cmfb, gmloop and startup (and bufloop once the buffer exists) at every point, at most JOBS runs at once, and writes build/crossings/table.md. A run that prints no figure is a failure in the table.
+
+Only the ac bench has been run at every point so far (`python crossings/run.py --benches ac --jobs 2`). Every point reached its operating point with the transient from rest and met every ac row.
+
+| Passives | Trim code | Cutoff at −40 °C (kHz) | Cutoff at 85 °C (kHz) | Stopband, worst (dB) |
+|---|---|---|---|---|
+| ss, wcs | 0 | 51.79 | 50.98 | 28.23 |
+| ss, bcs | 7 | 49.16 | 48.40 | 29.51 |
+| ff, wcs | 0 | 51.78 | 50.97 | 28.24 |
+| ff, bcs | 7 | 49.14 | 48.39 | 29.52 |
+
+The supply moves the cutoff by less than 0.02 kHz, so each cell of the table holds both 3.0 and 3.6 V. The passband gain lay between −0.0024 and −0.0013 dB. At tt_rc_plus7 the search measured 50.22 kHz at code 1 and 46.62 kHz at code 2 and kept code 1, with a final cutoff of 50.22 kHz, which confirms that both the resistor and the capacitor parameters took effect (code 2 gave 53.51 kHz at tt).
