@@ -37,6 +37,13 @@ rinn inns inn 10k
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm)
 tran 0.2u 3m 0 0.5u
 
+* stop if the transient ended early, so that no case is judged on missing data
+let end_time = time[length(time) - 1]
+if end_time lt 2.999e-3
+  echo "error: the transient stopped at $&end_time s"
+  quit 1
+end
+
 * common mode of every node against vcm
 let cm_node1 = abs((v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm))
 let cm_node2 = abs((v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm))

@@ -87,7 +87,7 @@ def parse_figures(text, bench, point):
         match = FIGURE_LINE.match(line.strip())
         if match and match.group(1) == bench and match.group(2) == point:
             found = match.group(3)
-    if found is None:
+    if found is None or found.startswith("ngspice:"):
         return None
     figures = {}
     for item in found.split(","):

@@ -171,3 +171,8 @@ def test_points_of_included_files_are_known(tmp_path, monkeypatch):
     config = run.read_toml("crossings.toml")
     assert run.read_points(config) == ["ss_wcs_m40_3v0", "ff_bcs_85_3v6"]
     assert "ss_cold" in run.known_points(config)
+
+
+def test_a_failure_line_of_signoff_gives_no_figure():
+    text = "overload tt: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000576039"
+    assert run.parse_figures(text, "overload", "tt") is None
