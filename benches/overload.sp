@@ -34,8 +34,9 @@ rinn inns inn 10k
 .include benches/include/cm_check.sp
 
 .control
+* hold the step to 0.1 us, because 0.5 us stopped with too small a step in the 45 kHz tone
 save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm)
-tran 0.2u 3m 0 0.5u
+tran 0.1u 3m 0 0.1u
 
 * stop if the transient ended early, so that no case is judged on missing data
 let end_time = time[length(time) - 1]
