@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
-.PHONY: all setup main bench gm trim layout test signoff check clean
+.PHONY: all setup main bench gm trim layout cmgain crossings overload test signoff check clean
 
 all: main
 
@@ -44,7 +44,22 @@ layout:
 	$(KLAYOUT) layout/gmc_int2.py build/gds/gmc_int2.gds
 	$(KLAYOUT) layout/png.py build/gds/gmc_int2.gds doc/gmc_int2_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
-# pytest on the project's own scripts (loop gain, tone analysis)
+# every bench at the 16 crossing points and the +7 % passive point, outside CI
+JOBS ?= 2
+POINTS ?=
+BENCHES ?=
+crossings: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --jobs $(JOBS) --points "$(POINTS)" --benches "$(BENCHES)" --out build/crossings
+
+# common-mode gain of a termination cell at every corner
+cmgain: setup layout
+	for corner in tt ss_cold ff_hot; do signoff sim $(MAIN) cmgain --corner $$corner --samples 0 --out build/cmgain/$$corner || exit 1; done
+
+# overload recovery at the specification's corners
+overload: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --benches overload --points "tt ss_cold ff_hot" --jobs $(JOBS) --out build/overload
+
+# pytest on the project's own scripts
 test: setup
 	$(PYTHON) -m pytest -v tests
 

@@ -27,9 +27,10 @@ xloadn outn 0 cap_cmim w=36.5u l=36.5u
 xdut inp inn outp outn vcm iref trim2 trim1 trim0 vdd 0 gmc_ladder
 
 * find every operating point by a 300 us transient from rest
-* Newton and gmin stepping wander off in the rppd chains, while the transient
-* settles to the point that a converged Newton run finds. Every reset drops
-* this setting, so each reset in the benches repeats it.
+* Newton and gmin stepping throw the kit's MOS and rppd devices to kilovolt
+* iterates, where the rppd chains pinch off and float, and a transient after
+* failed stepping starts from that state. Every reset drops this setting, so
+* each reset in the benches repeats it.
 .control
 optran 0 0 0 100n 300u 0
 .endc

@@ -91,3 +91,67 @@ With an input pair of 80 µm by 2 µm, adcload at tt gave −87.4 dB THD, while 
 ## The buffer slewed below 1 V/µs at ss_cold
 
 With four tail units (2.67 µA) and 0.5 pF at the output, a 0.4 V step into the ADC switch and 2 pF rose at 1.00 V/µs at tt and 0.93 V/µs at ss_cold (20 % to 80 %, block bench). A quarter unit on vbp (2.83 µA a side) and an output capacitor of 0.3 pF give 1.15 V/µs at tt, 1.07 V/µs at ss_cold and 1.24 V/µs at ff_hot, while the phase margin with the ADC capacitor off stays at 65°.
+
+## Newton from rest throws the rppd chains off
+
+The cause of the first entry was isolated with one gmc_gm and its rppd chain alone, its bias lines held by sources at their tt values (a scratch deck of the `cmgain` kind). Plain Newton from zero stopped with a singular matrix at the first inner node of the chain (xcell.r1), and the transient fallback had not finished after 10 minutes. The same deck with ideal 75.26 kΩ resistors in place of the rppd segments fell back to the transient too and finished in seconds, and gmc_bias alone also gave NaN on every node under plain Newton. So Newton from rest fails in every deck that holds the kit's MOS devices, because ngspice does not limit the steps of OSDI devices, and the first iterates reach tens of kilovolts.
+
+What the rppd chain adds is a cliff in the model. The rppd bench (`signoff sim signoff/apu_gmc_ladder.toml rppd --corner tt`) gives one segment 13.28 µS with its terminals at 0 V, 12.90 µS at 50 kV above its bulk terminal and exactly 0 at 70 kV, where its depletion pinches the body off. An iterate that far up leaves every inner node of a chain with no conductance at all, which is the singular matrix, and with no slope to pull it back, so the shunt of the first entry removed the warning but Newton still failed. The 300 µs transient from rest has the same first step. At ff process, bcs passives, −40 °C and 3.6 V that step gave NaN on every node, found by a scratch run of the whole ladder.
+
+Two methods were tried against it. Gmin and source stepping before the transient (`optran 0 1 1 100n 300u 0`) converged directly at the point above, but at ss, bcs passives, −40 °C and 3.0 V every stepping failed and the transient then started from the state that the stepping left, with NaN on every node (the ac bench in a crossing run with that method). Without any shunt the same stepping met singular matrices in the pinched chains, and the trim search at ss, 27 °C and 3.3 V failed at code 2 (the ac bench at ss_cold). The transient from rest, `optran 0 0 0 100n 300u 0` as before, converged at both failing points once the shunt was 1 pS a node (`rshunt=1e12`) and gmc_gm had its tail cascodes (scratch runs of the whole ladder at code 3, V1 at 1.19924 V and 1.20010 V). Which of the two changes cleared the NaN at ff, −40 °C and 3.6 V was not isolated. The transient from rest is kept in every place that finds an operating point, and the crossing runs below show it at all 16 points.
+
+The shunt stays at 1 pS a node, because the old 0.1 nS loaded every inner node of every cell. The sources of a cell and the seven inner nodes of its chain all follow the input common mode, so their shunts draw a current from the tails that the output mirrors copy. In the cmgain bench at tt (below) 0.1 nS added 1.65 nS of common-mode transconductance to the real 0.14 nS, and 1 pS adds 0.017 nS. The trim search now clears old results before each AC run, because a failed operating point had let it measure the previous code's response again. The common-mode check after each operating point is kept, because the transient could still settle in a latched state (Design review of the plan, DR2).
+
+## The termination cells fed their common mode back positively
+
+A termination cell's inputs are its own outputs crossed, so a rise of its node's common mode raises the cell's sources sa and sb by the same amount. With uncascoded tails the tail current then fell by the tail's output conductance times that rise, the local loop passed the change to the feedback devices, and the output mirrors copied it, so the cell's output pulled down less and the node rose further. The cmgain bench (`make cmgain`, without a shunt in the figures below) measures this with the loop opened (inputs and outputs held at vcm, each driven in common mode in turn) and closes it with the node's own load, four cell outputs on node 1 and two on node 3.
+
+| Uncascoded tails | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| common-mode transconductance, per side (nS) | 2.68 | 4.03 | 2.02 |
+| output conductance of one cell, per side (nS) | 0.169 | 0.199 | 0.150 |
+| tail output conductance (nS) | 2.55 | 3.87 | 1.91 |
+| share of the transconductance from the tails (%) | 95 | 96 | 94 |
+| common-mode gain, node 1 | 3.97 | 5.07 | 3.38 |
+| common-mode gain, node 3 | 7.94 | 10.1 | 6.76 |
+
+A gain above one is a right-half-plane pole in the open CMFB loop, which is why nodes 1 and 3 started near −180° in the cmfb bench. Each tail now has a PMOS cascode (w=12u l=1u, gate at vbpc, at the output cascodes' current density), and `start_phase -180` is dropped from the cmfb loops.
+
+| Cascoded tails | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| common-mode transconductance, per side (nS) | 0.141 | 0.177 | 0.125 |
+| common-mode gain, node 1 | 0.21 | 0.22 | 0.21 |
+| common-mode gain, node 3 | 0.42 | 0.44 | 0.42 |
+| cascode source-drain voltage at rest (V) | 0.82 | 0.47 | 1.18 |
+| the same with V1 at its full-scale peak near cutoff (V) | 0.51 | 0.15 | 0.87 |
+
+All figures come from `make cmgain`. Note that the cascode has only 0.15 V at ss_cold with the inputs at 1.516 and 0.884 V. In a scratch run of the same deck the output currents there were within 0.4 % of those of the uncascoded cell (0.9029 against 0.9016 µA and −1.0213 against −1.0252 µA), so the cascode still holds the tail current at that point, but it is the tightest margin in the cell.
+
+No row suffered from the cascodes. The rows below were run with the cascoded cell on the schematic netlists by `python crossings/run.py --config crossings/crossings.toml --benches "cmfb ac tone noise gmloop" --points "ss_cold tt ff_hot" --out build/rows`, and the earlier figures are those of the README table. The tone bench at ss_cold is the headroom case (3.0 V, −40 °C, 400 mV peak differential). These rows found their operating points by stepping before the transient, the method that was later dropped (see the entry above).
+
+| Row | tt | ss_cold | ff_hot | Earlier worst |
+|---|---|---|---|---|
+| cutoff (kHz) | 49.94 | 51.79 | 48.38 | 48.40 to 51.86 |
+| stopband (dB) | 29.19 | 28.23 | 30.02 | 28.19 |
+| passband_gain (dB) | −0.002 | −0.002 | −0.001 | −0.007 |
+| thd (dB) | −93.2 | −96.0 | −89.5 | −89.8 |
+| noise (µVrms) | 128.1 | 127.7 | 123.4 | 128.3 |
+| cmfb_phase_margin (°) | 68.3 | 69.6 | 64.8 | 64.7 |
+| gm_loop_phase_margin (°) | 62.7 | 63.1 | 62.7 | 61.5 |
+
+The cmfb loops of nodes 1 and 3 now start near 0° like node 2, and the trim codes are unchanged (3, 0 and 7). Note that the drawn copies of gmc_gm must add the two cascodes, and that the passband gain moved from −0.007 dB to −0.002 dB because the shunt fell from 0.1 nS to 1 pS a node.
+
+## Crossing runs
+
+The crossing configuration (crossings/crossings.toml) adds 16 corners to the specification's own: ss and ff process, all passives wcs or all bcs, −40 and 85 °C, 3.0 and 3.6 V. A 17th point, tt_rc_plus7, puts rppd and cap_cmim 7 % above typical through the kit's own parameters (`rsh_rppd = 278.2`, `cap_carea = 1.605e-15`, `cap_cpara = 1.07`), which override the kit's values (the gm bench there reads R = 644.1 kΩ against 602.06 kΩ at tt). `make crossings` runs ac, tone, cmfb, gmloop and startup (and bufloop once the buffer exists) at every point, at most JOBS runs at once, and writes build/crossings/table.md. A run that prints no figure is a failure in the table.
+
+Only the ac bench has been run at every point so far (`python crossings/run.py --benches ac --jobs 2`). Every point reached its operating point with the transient from rest and met every ac row.
+
+| Passives | Trim code | Cutoff at −40 °C (kHz) | Cutoff at 85 °C (kHz) | Stopband, worst (dB) |
+|---|---|---|---|---|
+| ss, wcs | 0 | 51.79 | 50.98 | 28.23 |
+| ss, bcs | 7 | 49.16 | 48.40 | 29.51 |
+| ff, wcs | 0 | 51.78 | 50.97 | 28.24 |
+| ff, bcs | 7 | 49.14 | 48.39 | 29.52 |
+
+The supply moves the cutoff by less than 0.02 kHz, so each cell of the table holds both 3.0 and 3.6 V. The passband gain lay between −0.0024 and −0.0013 dB. At tt_rc_plus7 the search measured 50.22 kHz at code 1 and 46.62 kHz at code 2 and kept code 1, with a final cutoff of 50.22 kHz, which confirms that both the resistor and the capacitor parameters took effect (code 2 gave 53.51 kHz at tt).
