@@ -35,7 +35,7 @@ rinn inns inn 10k
 
 .control
 * hold the step to 0.1 us, because 0.5 us stopped with too small a step in the 45 kHz tone
-save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(outp) v(outn) v(vcm)
+save v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.v3p) v(xdut.v3n) v(outp) v(outn) v(vcm)
 tran 0.1u 3m 0 0.1u
 
 * stop if the transient ended early, so that no case is judged on missing data
@@ -48,7 +48,8 @@ end
 * common mode of every node against vcm
 let cm_node1 = abs((v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm))
 let cm_node2 = abs((v(xdut.v2p) + v(xdut.v2n))/2 - v(vcm))
-let cm_node3 = abs((v(outp) + v(outn))/2 - v(vcm))
+let cm_node3 = abs((v(xdut.v3p) + v(xdut.v3n))/2 - v(vcm))
+let cm_output = abs((v(outp) + v(outn))/2 - v(vcm))
 
 * recovery of each case, from the start of its release to the end of its slot
 compose releases values 210e-6 732.222e-6 1211e-6 1711e-6 2211e-6 2711e-6
@@ -63,7 +64,7 @@ foreach name tone50 tone45 low high up down
   let last_time = stop - 2e-6
   let worst_us = 0
   let peak_mv = 0
-  foreach node cm_node1 cm_node2 cm_node3
+  foreach node cm_node1 cm_node2 cm_node3 cm_output
     let peak_mv = max(peak_mv, 1000*vecmax($node * held))
     let out_time = vecmax(time*after*($node gt 0.02))
     if out_time ge last_time
