@@ -55,3 +55,7 @@ With an input pair of 80 µm by 2 µm, adcload at tt gave −87.4 dB THD, while 
 ## The buffer slewed below 1 V/µs at ss_cold
 
 With four tail units (2.67 µA) and 0.5 pF at the output, a 0.4 V step into the ADC switch and 2 pF rose at 1.00 V/µs at tt and 0.93 V/µs at ss_cold (20 % to 80 %, block bench). A quarter unit on vbp (2.83 µA a side) and an output capacitor of 0.3 pF give 1.15 V/µs at tt, 1.07 V/µs at ss_cold and 1.24 V/µs at ff_hot, while the phase margin with the ADC capacitor off stays at 65°.
+
+## The buffer without its quarter tail unit stopped the switched-load transient
+
+In the whole filter the buffer with the quarter unit draws 6.18 µA at tt (supply bench, 73.28 µA against 67.1 µA without the buffer), because each tail unit carries 0.70 µA at the buffer's drain voltage instead of 0.667 µA. Without the quarter unit and with 0.25 pF at the output, the buffer drew 5.76 µA (72.86 µA in all) and bufloop still gave 65° or more at every corner, but adcload stopped with a time step too small at tt (in the transient at 51 µs) and at ff_hot (in the operating-point transient). That variant was withdrawn, and the buffer keeps the quarter unit and 0.3 pF. The 0.18 µA above the buffer's 6 µA budget is still open.
