@@ -155,3 +155,7 @@ Only the ac bench has been run at every point so far (`python crossings/run.py -
 | ff, bcs | 7 | 49.14 | 48.39 | 29.52 |
 
 The supply moves the cutoff by less than 0.02 kHz, so each cell of the table holds both 3.0 and 3.6 V. The passband gain lay between −0.0024 and −0.0013 dB. At tt_rc_plus7 the search measured 50.22 kHz at code 1 and 46.62 kHz at code 2 and kept code 1, with a final cutoff of 50.22 kHz, which confirms that both the resistor and the capacitor parameters took effect (code 2 gave 53.51 kHz at tt).
+
+## The buffer without its quarter tail unit stopped the switched-load transient
+
+In the whole filter the buffer with the quarter unit draws 6.18 µA at tt (supply bench, 73.28 µA against 67.1 µA without the buffer), because each tail unit carries 0.70 µA at the buffer's drain voltage instead of 0.667 µA. Without the quarter unit and with 0.25 pF at the output, the buffer drew 5.76 µA (72.86 µA in all) and bufloop still gave 65° or more at every corner, but adcload stopped with a time step too small at tt (in the transient at 51 µs) and at ff_hot (in the operating-point transient). That variant was withdrawn, and the buffer keeps the quarter unit and 0.3 pF. The 0.18 µA above the buffer's 6 µA budget is still open.
