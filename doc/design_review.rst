@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ladder was reviewed before any circuit was sized, and a second reading of the plan added case R1. Each finding below is a case that breaks the plan, worked by hand from the specification and the plan alone. The table gives the fix taken into the design and the bench or run that covers it. Figures come from the whole run of the README table (``signoff run signoff/apu_gmc_ladder.toml``, schematic netlists) unless a block run is named. The gm figures come from ``make gm`` and the trim switch figures from a block run of gmc_trim alone, which is not kept in the project.
+The plan of the ladder was reviewed before any circuit was sized, and a second reading of the plan added case R1. The first circuit and the revised plan (output buffer, drawn gmc_int2, planted faults) were then read again, which added cases RV1 to RV5 and AR1 to AR3. Each finding below is a case that breaks the plan, worked from the specification, the plan and, for the later cases, the first circuit. The table gives the fix taken into the design and the bench or run that covers it. Figures come from the whole run of the README table (``signoff run signoff/apu_gmc_ladder.toml`` with gmc_int2 extracted) unless a block run is named. The gm figures come from ``make gm`` and the trim switch figures from ``make trim``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - An NMOS input pair has its bulk at vss, so the source follows the gate by 1/n and Gm is about 0.83 of 2/R. With capacitors sized for 2/R the cutoff lands near 42 kHz at code 3 and below 45 kHz at code 0 at ss_cold.
      - serious
      - PMOS input devices, each in its own n-well tied to its source. vcm is 1.2 V for their headroom. The node capacitors were sized from the simulated Gm of gmc_gm at tt. Cascodes give the feedback device and its mirror equal drain voltages.
-     - gm bench: Gm·R/2 is 0.9994 at tt, 1.0000 at ss_cold and 0.9989 at ff_hot (``make gm``). cutoff row: 48.4 to 51.9 kHz.
+     - gm bench: Gm·R/2 is 0.9989 at tt, 0.9991 at ss_cold and 0.9987 at ff_hot (``make gm``). cutoff row.
    * - DR2
      - After a supply ramp a node with no live cell can rest at a rail, and source stepping can find the same state.
      - serious
@@ -26,7 +26,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - A three-step binary search ends on the bracketing code, not the nearest, so the residual after trim is a full 8.3 % step.
      - serious
      - The shared trim search measures the other bracketing code too and keeps the nearer one in log frequency.
-     - every whole-filter bench prints trim_code. The run at rppd and cap_cmim +7 % is part of the crossings, which are not run yet (listed in signoff/pending).
+     - every whole-filter bench prints trim_code and both bracketing cutoffs. At rppd and cap_cmim +7 % (crossing point tt_rc_plus7) the search measured 50.22 kHz at code 1 and 46.62 kHz at code 2 and kept code 1 (design notes, crossing runs).
    * - DR4
      - With single current-source devices at L = 10 µm the flicker noise alone exceeds the 150 µVrms limit.
      - serious
@@ -36,7 +36,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - A lost cascode as a planted fault moves no row, so the fault check would fail.
      - serious
      - The planted faults are the input transconductor built from one cell, one rppd segment of gmc_gm shorted, and a broken connection in the layout script.
-     - not built yet (listed in signoff/pending).
+     - the faults check: one_input_cell fails passband_gain, open_degeneration_jumper fails lvs. The shorted segment is not built yet (listed in signoff/pending).
    * - DR6
      - The noise estimate left out the source that loads each input device.
      - moderate
@@ -45,13 +45,13 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
    * - DR7
      - A trim unit has a switch at each plate, so 2·Ron·C of the 1.41 pF unit costs 1 to 2 % of node loss at codes 6 and 7, which ff_hot uses.
      - moderate
-     - Every series switch is below 11 kΩ for the 1.41 pF unit, scaled for the others. A block run of gmc_trim at ss, −40 °C, 3.0 V over 0.88 to 1.52 V gives 0.94, 1.89 and 3.77 kΩ for bits 2, 1 and 0.
-     - cutoff row at ff_hot (code 7): 48.4 kHz.
+     - Every series switch is below 11 kΩ for the 1.41 pF unit, scaled for the others. The trim bench at ss_cold over 0.88 to 1.52 V gives 0.68, 1.35 and 2.70 kΩ for bits 2, 1 and 0, an off capacitance of 1.3 % of a unit, and 4kTR within 0.1 % for a 600 kΩ rppd string with every switch on (``make trim``).
+     - trim bench; cutoff row at ff_hot.
    * - DR8
      - Near cutoff the cells fed by V1 swing ±67 % of their feedback current at full scale, and the local loop's crossover rises at the peak current.
      - moderate
      - gmloop judges the loop at rest and with V1 held at its full-scale peak (0.63 V differential) of either sign, and prints the worst. The overload-recovery run is a planned make target.
-     - gm_loop_phase_margin row: 61.5° at the peak against about 67° at rest. The overload run is not built yet (listed in signoff/pending).
+     - gm_loop_phase_margin row (rest and both peaks); ``make overload``, run at tt and ff_hot on the circuit before the output buffer (design notes).
    * - DR9
      - The offset stretch row needs about 0.15 % matching of every source, far beyond the sizes used.
      - moderate
@@ -63,7 +63,47 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - Every node's output resistance is above 100 R, which the cascoded outputs give.
      - cutoff and passband_gain rows.
    * - R1
-     - The ADC's sampling capacitor is switched, not fixed. An ADC that resets it to vcm and samples at 400 kS/s draws 0.4 µS on average from node 3 beside G = 1.667 µS, and each reconnection pulls V3 down by about 18 %, with recovery slower than the 2.5 µs period. The DC gain drops to about −1.0 dB.
+     - The ADC's sampling capacitor is switched, not fixed. An ADC that resets it to vcm and samples at 400 kS/s draws 0.4 µS on average from node 3 beside G = 1.667 µS, and the gain at 1 kHz fell to −1.0 dB in a transient of the unbuffered ladder.
      - serious
-     - None in the circuit yet. The case holds: a transient of the whole filter at tt with hv MOS track and reset switches gave −1.0 dB at 1 kHz with reset at 400 kS/s (−0.52 dB at 200 kS/s), and +0.02 dB against the fixed load when the capacitor keeps its charge. The port table of the README states both conditions, and an output buffer is listed as not built.
-     - signoff/pending (adc_switched_load). The switched-load transient is not yet a bench of the project.
+     - gmc_buf between node 3 and the pins (case RV1).
+     - adcload bench, rows adc_gain and adc_thd.
+   * - RV1
+     - The same case on the revised plan: no circuit yet stood between node 3 and the switched capacitor.
+     - serious
+     - gmc_buf, two PMOS-input followers with cascoded tails, 6.2 µA, 0.3 pF at each output so the loop is stable with the ADC capacitor off. C3 was resized to 52 µm without the ADC load.
+     - bufloop (row buffer_phase_margin, capacitor on and off); adcload with the ADC's hv MOS track and reset switches at 400 kS/s (rows adc_gain and adc_thd).
+   * - RV2
+     - The operating-point transient from rest stopped at its first step with NaN on every node at a legal point outside the three corners.
+     - serious
+     - The cause is a cliff in the rppd model: far iterates pinch a segment's body off and leave the chain's inner nodes with no conductance (rppd bench). The transient from rest is kept, with a 1 pS shunt on every node and the cascoded tails.
+     - ac bench at all 16 crossing points (design notes); the common-mode check in every whole-filter bench.
+   * - RV3
+     - The termination cells of nodes 1 and 3 fed their own common mode back positively through the tails' output conductance, which put a right-half-plane pole in those CMFB loops.
+     - moderate
+     - A PMOS cascode on each tail. The common-mode gain of node 3 fell from 7.9 to 0.42 at tt, and the loops now start near 0°.
+     - ``make cmgain`` at every corner; cmfb row with no declared start phase.
+   * - RV4
+     - gmc_gm gave no reason beside its devices' sizes.
+     - moderate
+     - Every device of every cell has its reason beside it.
+     - reading of cells/.
+   * - RV5
+     - m= on kit devices was suspected of giving wrong mismatch.
+     - none
+     - The kit's mismatch divides the draw by the square root of m·W·L, so one draw of the right size is correct for a device that stays together.
+     - none needed.
+   * - AR1
+     - The shorted-segment fault, aimed at the cutoff, is absorbed by the trim search and fails no row once gmc_int2 is extracted.
+     - serious
+     - Aim it at the gm block bench, made a row of the project's own.
+     - not built yet (listed in signoff/pending).
+   * - AR2
+     - The loop probes named nets and instances inside gmc_int2, which the flat extraction does not keep.
+     - serious
+     - gmc_int2 brings cmc_amp and cmc out as ports, joined in gmc_ladder, and the node 2 loop is broken there. The local loop is judged in xgt1 of gmc_int1, which V1 drives at the same peak current.
+     - cmfb and gmloop on the extracted configuration; int_cmfb in signoff/gmc_int2.toml.
+   * - AR3
+     - The overload margin was overstated. At full scale the feedback device of a cell fed by V1 cuts off 2.1 dB above full scale at tt and 1.3 dB at ff_hot.
+     - moderate
+     - The overload run adds 0.5 V peak near 50 kHz to 0.8 V peak at 45 kHz and the rail cases.
+     - ``make overload`` (partly run, listed in signoff/pending).

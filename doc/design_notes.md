@@ -159,3 +159,42 @@ The supply moves the cutoff by less than 0.02 kHz, so each cell of the table hol
 ## The buffer without its quarter tail unit stopped the switched-load transient
 
 In the whole filter the buffer with the quarter unit draws 6.18 µA at tt (supply bench, 73.28 µA against 67.1 µA without the buffer), because each tail unit carries 0.70 µA at the buffer's drain voltage instead of 0.667 µA. Without the quarter unit and with 0.25 pF at the output, the buffer drew 5.76 µA (72.86 µA in all) and bufloop still gave 65° or more at every corner, but adcload stopped with a time step too small at tt (in the transient at 51 µs) and at ff_hot (in the operating-point transient). That variant was withdrawn, and the buffer keeps the quarter unit and 0.3 pF. The 0.18 µA above the buffer's 6 µA budget is still open.
+
+## The node 2 common-mode loop is broken at gmc_ladder
+
+gmc_int2 brings its CMFB output (cmc_amp) and its cells' control line (cmc) out as two ports, and gmc_ladder joins both to cmc2. The cmfb bench breaks node 2 there, so no probe reaches inside the drawn cell. Because one instance has the same net on two terminals, the loop script's `split` takes an optional terminal occurrence (`split gmc_ladder xint2 cmc2 cmc2_amp 1` moves only the cmc_amp terminal). The local loop of gmc_gm is judged in xgt1 of gmc_int1, which V1 drives at the same peak current as the drawn cells.
+
+## Trim bank bench
+
+The trim bench (`make trim`) keeps the block run of gmc_trim as part of the project. It reads the series resistance of a whole bank with every bit on from the real part of its impedance at 1 MHz, with both plates' switches at 0.88, 1.2 and 1.52 V, and scales it to each bit by its switch count. The worst over the swing is below.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| bit 2, 1, 0 switch (kΩ) | 0.62, 1.24, 2.49 | 0.68, 1.35, 2.70 | 0.60, 1.20, 2.39 |
+| bank, all bits on (pF) | 2.49 | 2.73 | 2.25 |
+| bank, all bits off (fF) | 4.5 | 4.5 | 4.4 |
+| noise of 600 kΩ rppd with every switch on, against 4kTR | 0.999 | 0.999 | 0.999 |
+
+An earlier block run outside the project had given 3.77 kΩ for bit 0 at ss_cold. That deck is not kept, and its method was not recorded, so the bench's figures replace it.
+
+## The drawn gmc_int2 moved the cutoff down
+
+With gmc_int2 extracted and C3 resized for the buffer, the ac bench keeps code 3 at tt but lands at 48.6 kHz, and at ss with slow passives even code 0 gives 49.9 kHz at 27 °C, so the top of the trim range is used up there (crossing point ss_wcs_m40_3v0, cutoff 50.27 kHz at −40 °C). Every row is still met, but the trim range is no longer centred. Scaling the three main capacitors down by about 3 % together (xc1, xc3 and CAP_UNIT with xc2) would centre it again. It is listed in signoff/pending.
+
+## Crossing runs on the present circuit
+
+A run of `make crossings` on the present circuit (buffer, cascoded tails, gmc_int2 extracted, three runs at once) was stopped after nine runs to leave the machine to the whole sign-off run. Every figure it gave met its row.
+
+| Point | Bench | Figures |
+|---|---|---|
+| ss_wcs_m40_3v0 | ac | code 0, cutoff 50.27 kHz, 28.18 dB at 150 kHz, gain −0.017 dB |
+| ss_wcs_m40_3v0 | tone | THD −93.6 dB, gain −0.018 dB |
+| ss_wcs_m40_3v0 | cmfb | 69.6° |
+| ss_wcs_m40_3v0 | gmloop | 63.4° |
+| ss_wcs_m40_3v0 | bufloop | 65.1° (79.0° with the ADC capacitor on) |
+| ss_wcs_m40_3v0 | startup | 28.5 µs |
+| ss_wcs_m40_3v6 | ac | code 0, cutoff 50.26 kHz, 28.18 dB at 150 kHz |
+| ss_wcs_m40_3v6 | cmfb | 69.6° |
+| ss_wcs_m40_3v6 | gmloop | 63.4° |
+
+The other 14 points have not been run with these benches on the present circuit. They stay in signoff/pending.
