@@ -99,3 +99,18 @@ Only the ac bench has been run at every point so far (`python crossings/run.py -
 | ff, bcs | 7 | 49.14 | 48.39 | 29.52 |
 
 The supply moves the cutoff by less than 0.02 kHz, so each cell of the table holds both 3.0 and 3.6 V. The passband gain lay between −0.0024 and −0.0013 dB. At tt_rc_plus7 the search measured 50.22 kHz at code 1 and 46.62 kHz at code 2 and kept code 1, with a final cutoff of 50.22 kHz, which confirms that both the resistor and the capacitor parameters took effect (code 2 gave 53.51 kHz at tt).
+
+## Overload recovery
+
+The overload bench (`make overload`, tt, ss_cold and ff_hot) runs six cases one after another in one transient, each held for about 200 µs and then released to vcm through the 10 kΩ source resistors. The levels have 1 µs edges, and the tones start and stop at a zero crossing. The recovery time is the last time after the release at which any node's common mode (V1, V2 and node 3) is more than 20 mV from vcm. A node that is still out at the end of its 290 µs window fails the bench.
+
+| Case | Recovery at tt (µs) | Peak common-mode error at tt (mV) | Recovery at ss_cold (µs) | Peak at ss_cold (mV) |
+|---|---|---|---|---|
+| 0.5 V peak at 50 kHz | 0 | 2.7 | 0 | 3.2 |
+| 0.8 V peak at 45 kHz | 0.09 | 113.5 | 0 | 96.5 |
+| inp and inn at 0 V | 1.08 | 74.3 | 1.04 | 55.9 |
+| inp and inn at 2.4 V | 1.13 | 206.5 | 2.03 | 727.3 |
+| inp at 2.4 V, inn at 0 V | 8.23 | 277.9 | 8.55 | 310.9 |
+| inp at 0 V, inn at 2.4 V | 8.21 | 277.9 | 8.40 | 310.9 |
+
+Every node came back in every case. With a 0.5 µs maximum step the transient stopped with too small a step during the 45 kHz tone at tt (576 µs) and ff_hot (555 µs) after the tail cascodes were added, so the bench now holds the step to 0.1 µs, which takes about 15 minutes a corner. The tt column comes from that bench with the trim search left out (code 3, the code that the search finds at tt), and the ss_cold column from the bench with the 0.5 µs step, which finished there. The full `make overload` with the 0.1 µs step had not finished at tt and ff_hot when these notes were written.
