@@ -113,4 +113,4 @@ The overload bench (`make overload`, tt, ss_cold and ff_hot) runs six cases one 
 | inp at 2.4 V, inn at 0 V | 8.23 | 277.9 | 8.55 | 310.9 |
 | inp at 0 V, inn at 2.4 V | 8.21 | 277.9 | 8.40 | 310.9 |
 
-Every node came back in every case. With a 0.5 µs maximum step the transient stopped with too small a step during the 45 kHz tone at tt (576 µs) and ff_hot (555 µs) after the tail cascodes were added, so the bench now holds the step to 0.1 µs, which takes about 15 minutes a corner. The tt column comes from that bench with the trim search left out (code 3, the code that the search finds at tt), and the ss_cold column from the bench with the 0.5 µs step, which finished there. The full `make overload` with the 0.1 µs step had not finished at tt and ff_hot when these notes were written.
+At ff_hot the recoveries were 0, 0.94, 1.13, 1.64, 9.15 and 9.15 µs in the same order, with peaks of 16.0, 112.3, 95.7, 45.1, 248.8 and 248.8 mV. Every node came back in every case. With a 0.5 µs maximum step the transient stopped with too small a step during the 45 kHz tone at tt (576 µs) and ff_hot (555 µs) after the tail cascodes were added, so the bench now holds the step to 0.1 µs. The tt and ff_hot figures come from `make overload` with that step (the tt figures equal those of a run without the trim search at code 3), and the ss_cold column from the bench with the 0.5 µs step, which finished there.
