@@ -198,3 +198,20 @@ A run of `make crossings` on the present circuit (buffer, cascoded tails, gmc_in
 | ss_wcs_m40_3v6 | gmloop | 63.4° |
 
 The other 14 points have not been run with these benches on the present circuit. They stay in signoff/pending.
+
+## Overload recovery
+
+The overload bench (`make overload`, tt, ss_cold and ff_hot) runs six cases one after another in one transient, each held for about 200 µs and then released to vcm through the 10 kΩ source resistors. The levels have 1 µs edges, and the tones start and stop at a zero crossing. The recovery time is the last time after the release at which any node's common mode (V1, V2 and node 3) is more than 20 mV from vcm. A node that is still out at the end of its 290 µs window fails the bench.
+
+| Case | Recovery at tt (µs) | Peak common-mode error at tt (mV) | Recovery at ss_cold (µs) | Peak at ss_cold (mV) |
+|---|---|---|---|---|
+| 0.5 V peak at 50 kHz | 0 | 2.7 | 0 | 3.2 |
+| 0.8 V peak at 45 kHz | 0.09 | 113.5 | 0 | 96.5 |
+| inp and inn at 0 V | 1.08 | 74.3 | 1.04 | 55.9 |
+| inp and inn at 2.4 V | 1.13 | 206.5 | 2.03 | 727.3 |
+| inp at 2.4 V, inn at 0 V | 8.23 | 277.9 | 8.55 | 310.9 |
+| inp at 0 V, inn at 2.4 V | 8.21 | 277.9 | 8.40 | 310.9 |
+
+At ff_hot the recoveries were 0, 0.94, 1.13, 1.64, 9.15 and 9.15 µs in the same order, with peaks of 16.0, 112.3, 95.7, 45.1, 248.8 and 248.8 mV. Every node came back in every case. With a 0.5 µs maximum step the transient stopped with too small a step during the 45 kHz tone at tt (576 µs) and ff_hot (555 µs) after the tail cascodes were added, so the bench now holds the step to 0.1 µs. The tt and ff_hot figures come from `make overload` with that step (the tt figures equal those of a run without the trim search at code 3), and the ss_cold column from the bench with the 0.5 µs step, which finished there.
+
+These overload runs were made before the output buffer and the drawn gmc_int2 were merged, when node 3 was the output pins. The bench now also watches node 3 inside gmc_ladder and the buffer's outputs, and it has not been run again on the present circuit.
