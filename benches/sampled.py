@@ -8,38 +8,14 @@ import sys
 
 import numpy as np
 
-
-class RecordError(Exception):
-    pass
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from thd import RecordError, read_wrdata  # noqa: E402
 
 
 def read_record(path):
     """Return time, input, held output and track gate of a 'time vin time vheld time vtrack' record."""
-    if not os.path.isfile(path):
-        raise RecordError(f"no record at {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 6:
-                raise RecordError(f"{path}:{number}: expected 6 columns, found {len(fields)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise RecordError(f"{path}:{number}: not a number: {line.strip()}")
-    if len(rows) < 16:
-        raise RecordError(f"{path}: only {len(rows)} rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: NaN or infinite value")
-    if not (np.array_equal(data[:, 0], data[:, 2]) and np.array_equal(data[:, 0], data[:, 4])):
-        raise RecordError(f"{path}: the time columns differ")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise RecordError(f"{path}: time does not increase")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+    time, (vin, vheld, track) = read_wrdata(path, 3)
+    return time, vin, vheld, track
 
 
 def track_ends(time, track):

@@ -13,18 +13,19 @@ class RecordError(Exception):
     pass
 
 
-def read_record(path):
-    """Return time, input and output columns of a 'time vin time vout' wrdata file."""
+def read_wrdata(path, vectors):
+    """Time and value columns of a wrdata file of real vectors, each written with its own time column."""
     if not os.path.isfile(path):
         raise RecordError(f"no record at {path}")
+    width = 2 * vectors
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 4:
-                raise RecordError(f"{path}:{number}: expected 4 columns, found {len(fields)}")
+            if len(fields) != width:
+                raise RecordError(f"{path}:{number}: expected {width} columns, found {len(fields)}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
@@ -34,12 +35,19 @@ def read_record(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path}: NaN or infinite value")
-    if not np.array_equal(data[:, 0], data[:, 2]):
-        raise RecordError(f"{path}: the two time columns differ")
     time = data[:, 0]
+    for column in range(2, width, 2):
+        if not np.array_equal(time, data[:, column]):
+            raise RecordError(f"{path}: the time columns differ")
     if np.any(np.diff(time) <= 0):
         raise RecordError(f"{path}: time does not increase")
-    return time, data[:, 1], data[:, 3]
+    return time, [data[:, column + 1] for column in range(0, width, 2)]
+
+
+def read_record(path):
+    """Return time, input and output columns of a 'time vin time vout' wrdata file."""
+    time, (vin, vout) = read_wrdata(path, 2)
+    return time, vin, vout
 
 
 def harmonics(time, signal, frequency, periods, count, points_per_period=1024):
