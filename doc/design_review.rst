@@ -21,7 +21,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - After a supply ramp a node with no live cell can rest at a rail, and source stepping can find the same state.
      - serious
      - cmc steers the whole output source of every cell on its node, so every node is pulled back by its own cells. Every whole-filter bench checks after its operating point that each node's common mode is within 50 mV of vcm and prints no figure otherwise.
-     - startup row (ramp from 0 V, no ``.nodeset`` or ``.ic``): 29.2 µs worst. The check caught a false operating point once (see the design notes).
+     - startup row (ramp from 0 V, no ``.nodeset`` or ``.ic``): 32.7 µs worst. The check caught a false operating point once (see the design notes).
    * - DR3
      - A three-step binary search ends on the bracketing code, not the nearest, so the residual after trim is a full 8.3 % step.
      - serious
@@ -31,7 +31,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - With single current-source devices at L = 10 µm the flicker noise alone exceeds the 150 µVrms limit.
      - serious
      - The current sources off the loop node are long devices: each tail is 240 µm² (three w=4u l=20u units), each output source 160 µm² and each input load 40 µm² at L = 20 µm. The feedback device and its mirror are 48 µm² each, which keeps the loop crossover in the MHz range.
-     - noise row: 123.7 to 128.3 µVrms. gm_loop_phase_margin row: 61.5° worst.
+     - noise row: 124.1 to 128.4 µVrms. gm_loop_phase_margin row: 63.0° worst.
    * - DR5
      - A lost cascode as a planted fault moves no row, so the fault check would fail.
      - serious
@@ -56,7 +56,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - The offset stretch row needs about 0.15 % matching of every source, far beyond the sizes used.
      - moderate
      - None. The stretch row stays printed with its figure.
-     - offset_sigma stretch row, 20 samples: 6.39 mV, missed and listed.
+     - offset_sigma stretch row, 20 samples: about 8 mV before the buffer gained its quarter tail unit, not measured in the last whole run (listed).
    * - DR10
      - A 2 % loss moves the cutoff −2.8 % only when it is on every node, −0.7 % on one node alone.
      - moderate
