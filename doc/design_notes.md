@@ -26,7 +26,7 @@ The tone bench wrote its record to `$SIGNOFF_DIR`, which ngspice does not expand
 
 ## Two common-mode loops start at −180°
 
-The first cmfb run stopped because the loop gain of nodes 1 and 3 started near −180° at 100 Hz (−176° and −153° at tt), which the loop script reads as positive feedback. Node 2 started at −7°. A phase that starts at −180° and rises towards −90° is the mark of an open-loop right-half-plane pole below 100 Hz. Nodes 1 and 3 are the two nodes that hold a termination cell fed back on itself, which is the likely source, though it was not isolated. The closed loop is stable, because |T| is far above one at the pole and crosses unity with 68° of margin. Each loop in benches/cmfb.loops now states the phase it must start at (`start_phase -180` for nodes 1 and 3), and the script still fails a loop that starts more than 90° away from the stated phase. A node whose CMFB saturates (overload) will run towards a rail until the CMFB recovers, which the overload-recovery run must show.
+The first cmfb run stopped because the loop gain of nodes 1 and 3 started near −180° at 100 Hz (−176° and −153° at tt), which the loop script reads as positive feedback. Node 2 started at −7°. A phase that starts at −180° and rises towards −90° is the mark of an open-loop right-half-plane pole below 100 Hz. Nodes 1 and 3 are the two nodes that hold a termination cell fed back on itself, which is the likely source, though it was not isolated. The closed loop is stable, because |T| is far above one at the pole and crosses unity with 68° of margin. Each loop in benches/cmfb.loops now states the phase it must start at (`start_phase -180` for nodes 1 and 3), and the script still fails a loop that starts more than 90° away from the stated phase. A node whose CMFB saturates (overload) will run towards a rail until the CMFB recovers, which the overload-recovery run must show. The tail cascodes later removed that pole at its cause, and the loops no longer declare a start phase (see the entry on the termination cells below).
 
 ## Loops at one probe place
 
