@@ -45,11 +45,13 @@ layout:
 	$(KLAYOUT) layout/png.py build/gds/gmc_int2.gds doc/gmc_int2_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # every bench at the 16 crossing points and the +7 % passive point, outside CI
+# RESUME=1 reuses every run in build/crossings that finished (output and exit status written)
 JOBS ?= 2
 POINTS ?=
 BENCHES ?=
+RESUME ?=
 crossings: setup layout
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --jobs $(JOBS) --points "$(POINTS)" --benches "$(BENCHES)" --out build/crossings
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --jobs $(JOBS) --points "$(POINTS)" --benches "$(BENCHES)" --out build/crossings $(if $(RESUME),--resume)
 
 # common-mode gain of a termination cell at every corner
 cmgain: setup layout

@@ -95,6 +95,8 @@ def read_samples(path, hold):
 def main(argv=None):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--record", choices=["gain", "thd", "both"], default="both",
+                        help="which record to read: the 1 kHz gain record, the 5 kHz THD record, or both")
     parser.add_argument("--gain-file", default=os.path.join(folder, "adc_1k.txt"))
     parser.add_argument("--gain-freq", type=float, default=1e3)
     parser.add_argument("--gain-samples", type=int, default=40, help="samples in the sine fit")
@@ -106,18 +108,20 @@ def main(argv=None):
     parser.add_argument("--harmonics", type=int, default=9)
     args = parser.parse_args(argv)
 
+    figures = []
     try:
-        times, vin, vout, _ = read_samples(args.gain_file, args.hold)
-        gain_1k_db = gain(times, vin, vout, args.gain_freq, args.gain_samples)
-        times, vin, vout, period = read_samples(args.thd_file, args.hold)
-        gain_5k_db = gain(times, vin, vout, args.thd_freq, args.thd_samples)
-        thd_db = distortion(vout, period, args.thd_freq, args.thd_periods, args.harmonics)
+        if args.record in ("gain", "both"):
+            times, vin, vout, _ = read_samples(args.gain_file, args.hold)
+            figures.append(("gain_1k_db", f"{gain(times, vin, vout, args.gain_freq, args.gain_samples):.4f}"))
+        if args.record in ("thd", "both"):
+            times, vin, vout, period = read_samples(args.thd_file, args.hold)
+            figures.append(("gain_5k_db", f"{gain(times, vin, vout, args.thd_freq, args.thd_samples):.4f}"))
+            figures.append(("thd_db", f"{distortion(vout, period, args.thd_freq, args.thd_periods, args.harmonics):.3f}"))
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"gain_1k_db = {gain_1k_db:.4f}")
-    print(f"gain_5k_db = {gain_5k_db:.4f}")
-    print(f"thd_db = {thd_db:.3f}")
+    for name, value in figures:
+        print(f"{name} = {value}")
     return 0
 
 

@@ -11,11 +11,11 @@ xfn inn outn vbp vbpc vdd vss gmc_buf_side
 
 .subckt gmc_buf_side in out vbp vbpc vdd vss
 
-* tail, four and a quarter PMOS units (2.83 uA)
+* tail, four and an eighth PMOS units (2.75 uA)
 xmt t vbp vdd vdd sg13_hv_pmos w=4u l=20u m=4 ; four units, 2.67 uA
 xmtc s vbpc t vdd sg13_hv_pmos w=8u l=1u m=4 ; cascode as in the cells, keeps the tail current flat over the input swing
-xmtq tq vbp vdd vdd sg13_hv_pmos w=1u l=20u ; quarter unit, lifts the slew into the ADC capacitor above 1 V/us at ss_cold
-xmtqc s vbpc tq vdd sg13_hv_pmos w=2u l=1u ; cascode scaled with xmtq
+xmtq tq vbp vdd vdd sg13_hv_pmos w=0.5u l=20u ; eighth unit, lifts the slew into the ADC capacitor above 1 V/us at ss_cold and keeps the buffer inside 6 uA
+xmtqc s vbpc tq vdd sg13_hv_pmos w=1u l=1u ; cascode scaled with xmtq
 
 * input pair, each in the well tied to its source
 xmi d in s s sg13_hv_pmos w=30u l=0.75u ; W/L 40 for gm near weak inversion, short to keep the gate charge that the ADC's reset kicks back into node 3 small

@@ -11,7 +11,7 @@ xg21 v2p v2n v1n v1p cmc vbn vbnc vbp vbpc vdd vss gmc_gm
 xcmfb v1p v1n vcm cmc vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
 * main capacitor, floating
-xc1 v1p v1n cap_cmim w=52u l=52u ; 4.06 pF, set with the ac bench so that code 3 lands on 50 kHz at tt
+xc1 v1p v1n cap_cmim w=51u l=51u ; 3.91 pF, set with the ac bench so that code 3 lands on 50 kHz at tt
 
 * node wiring estimate
 xw1p v1p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate

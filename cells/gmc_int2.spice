@@ -11,5 +11,5 @@ xg32 v3p v3n v2n v2p cmc vbn vbnc vbp vbpc vdd vss gmc_gm
 xcmfb v2p v2n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
 * main capacitor, floating
-xc2 v2p v2n cap_cmim w=74u l=74u ; 8.23 pF, set with xc1 and xc3 for the 1:2:1 Butterworth ratio of the whole nodes
+xc2 v2p v2n cap_cmim w=72.6u l=72.6u ; 7.92 pF, set with xc1 and xc3 for the 1:2:1 Butterworth ratio of the whole nodes
 .ends

@@ -11,7 +11,7 @@ xgt3 v3p v3n v3n v3p cmc vbn vbnc vbp vbpc vdd vss gmc_gm
 xcmfb v3p v3n vcm cmc vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
 * main capacitor, floating
-xc3 v3p v3n cap_cmim w=52u l=52u ; 4.06 pF, as node 1, since the buffer input adds little
+xc3 v3p v3n cap_cmim w=51u l=51u ; 3.91 pF, as node 1, since the buffer input adds little
 
 * node wiring estimate
 xw3p v3p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate

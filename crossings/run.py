@@ -159,15 +159,34 @@ def table_rows(point, bench, figures, reason, rows):
 
 # runs
 
-def run_one(config, bench, point, out_root):
+def run_one(config, bench, point, out_root, resume=False):
     out = os.path.join(out_root, point, bench)
-    command = ["signoff", "sim", config, bench, "--corner", point, "--samples", "0", "--out", out]
-    print(f"start {bench} at {point}", flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    os.makedirs(out, exist_ok=True)
-    with open(os.path.join(out, "sim.out"), "w") as handle:
-        handle.write(text)
+    sim_out = os.path.join(out, "sim.out")
+    status_file = os.path.join(out, "exit_status")
+    if resume and os.path.isfile(sim_out) and os.path.isfile(status_file):
+        # a finished run of an earlier call: its output and exit status were both written
+        print(f"reuse {bench} at {point}", flush=True)
+        with open(sim_out, errors="replace") as handle:
+            text = handle.read()
+        with open(status_file) as handle:
+            word = handle.read().strip()
+        if not re.fullmatch(r"-?[0-9]+", word):
+            print(f"done {bench} at {point}: no figure", flush=True)
+            return point, bench, None, f"{status_file}: not an exit status: {word!r}"
+        returncode = int(word)
+    else:
+        command = ["signoff", "sim", config, bench, "--corner", point, "--samples", "0", "--out", out]
+        print(f"start {bench} at {point}", flush=True)
+        if os.path.isfile(status_file):
+            os.remove(status_file)
+        result = subprocess.run(command, capture_output=True, text=True)
+        text = result.stdout + result.stderr
+        returncode = result.returncode
+        os.makedirs(out, exist_ok=True)
+        with open(sim_out, "w") as handle:
+            handle.write(text)
+        with open(status_file, "w") as handle:
+            handle.write(f"{returncode}\n")
     log = os.path.join(out, "spec", bench, point, "run.log")
     if os.path.isfile(log):
         with open(log, errors="replace") as handle:
@@ -177,8 +196,8 @@ def run_one(config, bench, point, out_root):
     except CrossingError as error:
         figures, text = None, f"{text}\nerror: {error}"
     reason = failure_reason(text) if figures is None else ""
-    if result.returncode != 0 and figures is not None:
-        reason = f"signoff sim exit {result.returncode}"
+    if returncode != 0 and figures is not None:
+        reason = f"signoff sim exit {returncode}"
         figures = None
     print(f"done {bench} at {point}: {'figures' if figures else 'no figure'}", flush=True)
     return point, bench, figures, reason
@@ -199,6 +218,8 @@ def main(argv=None):
     parser.add_argument("--points", default="", help="points to run, default every point of the configuration")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--resume", action="store_true",
+                        help="reuse every run in --out that wrote its output and exit status")
     args = parser.parse_args(argv)
 
     try:
@@ -222,7 +243,7 @@ def main(argv=None):
     os.makedirs(args.out, exist_ok=True)
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        futures = [pool.submit(run_one, args.config, bench, point, args.out) for bench, point in jobs]
+        futures = [pool.submit(run_one, args.config, bench, point, args.out, args.resume) for bench, point in jobs]
         for future in concurrent.futures.as_completed(futures):
             point, bench, figures, reason = future.result()
             results[(point, bench)] = (figures, reason)

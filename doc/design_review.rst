@@ -66,17 +66,17 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - The ADC's sampling capacitor is switched, not fixed. An ADC that resets it to vcm and samples at 400 kS/s draws 0.4 µS on average from node 3 beside G = 1.667 µS, and the gain at 1 kHz fell to −1.0 dB in a transient of the unbuffered ladder.
      - serious
      - gmc_buf between node 3 and the pins (case RV1).
-     - adcload bench, rows adc_gain and adc_thd.
+     - adcgain and adcthd benches (once one adcload bench), rows adc_gain and adc_thd.
    * - RV1
      - The same case on the revised plan: no circuit yet stood between node 3 and the switched capacitor.
      - serious
-     - gmc_buf, two PMOS-input followers with cascoded tails, 6.2 µA, 0.3 pF at each output so the loop is stable with the ADC capacitor off. C3 was resized to 52 µm without the ADC load.
-     - bufloop (row buffer_phase_margin, capacitor on and off); adcload with the ADC's hv MOS track and reset switches at 400 kS/s (rows adc_gain and adc_thd).
+     - gmc_buf, two PMOS-input followers with cascoded tails of four and an eighth units, 5.8 µA, 0.3 pF at each output so the loop is stable with the ADC capacitor off. C3 was resized without the ADC load, and all three main capacitors were then scaled to centre the trim range with gmc_int2 extracted (51, 72.6 and 51 µm a side).
+     - bufloop (row buffer_phase_margin, capacitor on and off); adcgain and adcthd with the ADC's hv MOS track and reset switches at 400 kS/s (rows adc_gain and adc_thd); bufcurrent and bufslew (rows buffer_current, at most 6 µA, and buffer_slew, at least 1 V/µs).
    * - RV2
      - The operating-point transient from rest stopped at its first step with NaN on every node at a legal point outside the three corners.
      - serious
-     - The cause is a cliff in the rppd model: far iterates pinch a segment's body off and leave the chain's inner nodes with no conductance (rppd bench). The transient from rest is kept, with a 1 pS shunt on every node and the cascoded tails.
-     - ac bench at all 16 crossing points (design notes); the common-mode check in every whole-filter bench.
+     - The cause is a cliff in the rppd model: far iterates pinch a segment's body off and leave the chain's inner nodes with no conductance (rppd bench). The transient from rest is kept, with a 1 pS shunt on every node and the cascoded tails. Its steps are held to 50 ns, because 100 ns steps stopped in one mismatch sample, and it runs 200 µs, about three times the slowest settling from rest.
+     - ac bench at all 16 crossing points (design notes); the common-mode check in every whole-filter bench; opsettle (row op_settle, at most 100 µs).
    * - RV3
      - The termination cells of nodes 1 and 3 fed their own common mode back positively through the tails' output conductance, which put a right-half-plane pole in those CMFB loops.
      - moderate

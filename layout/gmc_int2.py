@@ -26,9 +26,9 @@ TRACK = 0.8
 VIA = 0.19
 
 # main capacitor unit side
-# The 16 units of this side have the area of xc2 in cells/gmc_int2.spice (74u x 74u), so
+# The 16 units of this side have the area of xc2 in cells/gmc_int2.spice (72.6u x 72.6u), so
 # a new xc2 takes a new side here.
-CAP_UNIT = 18.5
+CAP_UNIT = 18.15
 
 layout = db.Layout()
 layout.technology_name = "sg13g2"

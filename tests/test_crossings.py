@@ -125,18 +125,23 @@ def test_a_missing_or_garbled_file_fails(tmp_path):
         run.read_toml(str(path))
 
 
-def test_whole_run_with_a_failed_point(tmp_path, monkeypatch):
+def setup_fake_run(tmp_path, monkeypatch, script):
     fake = tmp_path / "bin" / "signoff"
-    fake.parent.mkdir()
-    fake.write_text(FAKE)
+    fake.parent.mkdir(exist_ok=True)
+    fake.write_text(script)
     fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
     monkeypatch.setenv("PATH", f"{fake.parent}{os.pathsep}{os.environ['PATH']}")
     (tmp_path / "main.toml").write_text("[[bench]]\nname = \"ac\"\ndeck = \"ac.sp\"\n")
     (tmp_path / "crossings.toml").write_text(CONFIG)
     (tmp_path / "limits.toml").write_text(LIMITS)
     monkeypatch.chdir(tmp_path)
-    status = run.main(["--config", "crossings.toml", "--limits", "limits.toml", "--benches", "ac",
-                       "--jobs", "2", "--out", "out"])
+
+
+ARGS = ["--config", "crossings.toml", "--limits", "limits.toml", "--benches", "ac", "--jobs", "2", "--out", "out"]
+
+def test_whole_run_with_a_failed_point(tmp_path, monkeypatch):
+    setup_fake_run(tmp_path, monkeypatch, FAKE)
+    status = run.main(ARGS)
     table = (tmp_path / "out" / "table.md").read_text()
     print(table)
     assert status == 1
@@ -176,3 +181,51 @@ def test_points_of_included_files_are_known(tmp_path, monkeypatch):
 def test_a_failure_line_of_signoff_gives_no_figure():
     text = "overload tt: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000576039"
     assert run.parse_figures(text, "overload", "tt") is None
+
+
+# a fake signoff that must not be called
+NEVER = """#!/bin/sh
+echo "$3 $5: error: signoff was called again"
+exit 3
+"""
+
+
+def test_resume_reuses_finished_runs_and_reruns_the_rest(tmp_path, monkeypatch):
+    setup_fake_run(tmp_path, monkeypatch, FAKE)
+    assert run.main(ARGS) == 1
+    assert (tmp_path / "out" / "ss_wcs_m40_3v0" / "ac" / "exit_status").read_text() == "0\n"
+    assert (tmp_path / "out" / "ff_bcs_85_3v6" / "ac" / "exit_status").read_text() == "1\n"
+    # the ff run lost its status, as a run stopped before it finished
+    (tmp_path / "out" / "ff_bcs_85_3v6" / "ac" / "exit_status").unlink()
+    (tmp_path / "bin" / "signoff").write_text(NEVER)
+    assert run.main(ARGS + ["--resume"]) == 1
+    table = (tmp_path / "out" / "table.md").read_text()
+    print(table)
+    assert "| ss_wcs_m40_3v0 | ac | cutoff | 56.5 | missed |" in table
+    assert "| ss_wcs_m40_3v0 | ac | stopband | 30.1 | met |" in table
+    assert "| ff_bcs_85_3v6 | ac | cutoff |  | no figure: " in table
+    assert "signoff was called again" in (tmp_path / "out" / "ff_bcs_85_3v6" / "ac" / "sim.out").read_text()
+
+
+def resumed_table(tmp_path, monkeypatch, status):
+    """Run once, write the ss run's exit status as given, and resume with a signoff that must not run."""
+    setup_fake_run(tmp_path, monkeypatch, FAKE)
+    run.main(ARGS)
+    (tmp_path / "bin" / "signoff").write_text(NEVER)
+    (tmp_path / "out" / "ss_wcs_m40_3v0" / "ac" / "exit_status").write_text(status)
+    assert run.main(ARGS + ["--resume"]) == 1
+    table = (tmp_path / "out" / "table.md").read_text()
+    print(table)
+    return table
+
+
+def test_resume_keeps_a_failed_exit_status(tmp_path, monkeypatch):
+    # a run that printed figures but exited non-zero stays a failure when reused
+    table = resumed_table(tmp_path, monkeypatch, "2\n")
+    assert "| ss_wcs_m40_3v0 | ac | cutoff |  | no figure: signoff sim exit 2 |" in table
+
+
+def test_resume_with_a_garbled_exit_status_fails(tmp_path, monkeypatch):
+    table = resumed_table(tmp_path, monkeypatch, "ok\n")
+    assert "| ss_wcs_m40_3v0 | ac | cutoff |  | no figure: " in table
+    assert "not an exit status" in table

@@ -46,16 +46,17 @@ def write(path, columns):
             handle.write(f" {row[0]:.12e}  {row[1]:.12e}  {row[0]:.12e}  {row[2]:.12e}  {row[0]:.12e}  {row[3]:.12e}\n")
 
 
-def run(gain_path, thd_path, *extra):
-    result = subprocess.run(
-        [sys.executable, SCRIPT, "--gain-file", str(gain_path), "--thd-file", str(thd_path), *extra],
-        capture_output=True, text=True)
+def run_script(*arguments):
+    """Exit status and printed figures of one run of the script."""
+    result = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
     print(result.stderr)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
+    figures = dict((name, float(value)) for name, value in
+                   (line.split(" = ") for line in result.stdout.splitlines()))
     return result.returncode, figures
+
+
+def run(gain_path, thd_path, *extra):
+    return run_script("--gain-file", str(gain_path), "--thd-file", str(thd_path), *extra)
 
 
 def records(tmp_path, gain_amplitude=0.2, thd_amplitude=0.4, third=0.0, second=0.0):
@@ -156,5 +157,42 @@ def test_record_without_clock_fails(tmp_path):
     time, vin, vheld, _ = build(5e3, 0.25e-3, 0.4)
     write(thd_path, (time, vin, vheld, np.zeros_like(time)))
     code, figures = run(gain_path, thd_path)
+    assert code != 0
+    assert figures == {}
+
+
+def run_one(record, path, *extra):
+    option = "--gain-file" if record == "gain" else "--thd-file"
+    return run_script("--record", record, option, str(path), *extra)
+
+
+def test_gain_record_alone(tmp_path):
+    gain_path, _ = records(tmp_path, gain_amplitude=0.1)
+    code, figures = run_one("gain", gain_path, "--thd-file", str(tmp_path / "absent.txt"))
+    assert code == 0
+    assert set(figures) == {"gain_1k_db"}
+    assert figures["gain_1k_db"] == pytest.approx(-12.0412, abs=0.01)
+
+
+def test_thd_record_alone(tmp_path):
+    _, thd_path = records(tmp_path, third=0.02)
+    code, figures = run_one("thd", thd_path, "--gain-file", str(tmp_path / "absent.txt"))
+    assert code == 0
+    assert set(figures) == {"gain_5k_db", "thd_db"}
+    assert figures["thd_db"] == pytest.approx(20 * math.log10(0.02), abs=0.05)
+
+
+def test_one_record_missing_fails(tmp_path):
+    code, figures = run_one("gain", tmp_path / "absent.txt")
+    assert code != 0
+    assert figures == {}
+    code, figures = run_one("thd", tmp_path / "absent.txt")
+    assert code != 0
+    assert figures == {}
+
+
+def test_unknown_record_fails(tmp_path):
+    gain_path, _ = records(tmp_path)
+    code, figures = run_one("noise", gain_path)
     assert code != 0
     assert figures == {}

@@ -49,7 +49,7 @@ repeat 5
     alterparam trim_b1=$trim_s1
     alterparam trim_b0=$trim_s0
     reset
-    optran 0 0 0 100n 300u 0
+    optran 0 0 0 50n 200u 0
     option temp=27
 
 * drop old results first, so that a failed operating point cannot reuse them
@@ -97,7 +97,7 @@ alterparam trim_b1=$trim_s1
 alterparam trim_b0=$trim_s0
 alterparam vdd=$trim_vdd
 reset
-optran 0 0 0 100n 300u 0
+optran 0 0 0 50n 200u 0
 option temp=$trim_temp
 echo "trim_code = $trim_code"
 

@@ -1,5 +1,5 @@
-* full-scale tones into the ADC's switched capacitors, read from the held samples
-.param tone_freq=1k
+* tone sources and ADC clocks for the switched-load benches
+* The deck sets tone_freq. The input is 400 mV peak differential around vcm.
 vsup vdd 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5 sin(1.2 0.2 {tone_freq})
 vinn inns 0 dc 1.2 ac -0.5 sin(1.2 -0.2 {tone_freq})
@@ -22,24 +22,3 @@ xrstin rst rsti 0 0 sg13_hv_nmos w=1u l=0.45u
 .include benches/include/adc_fixture.sp
 .include benches/include/trim_search.sp
 .include benches/include/cm_check.sp
-
-.control
-* record 1 kHz, 50 us to settle and then 40 samples for the sine fit
-save v(inp) v(inn) v(adcp) v(adcn) v(trk)
-tran 10n 150u 0 0.2u
-let vin = v(inp) - v(inn)
-let vheld = v(adcp) - v(adcn)
-wrdata adc_1k.txt vin vheld v(trk)
-
-* record 5 kHz, 50 us to settle and then one whole period of 80 samples
-alterparam tone_freq=5k
-reset
-optran 0 0 0 100n 300u 0
-option temp=$trim_temp
-save v(inp) v(inn) v(adcp) v(adcn) v(trk)
-tran 10n 250u 0 0.2u
-let vin = v(inp) - v(inn)
-let vheld = v(adcp) - v(adcn)
-wrdata adc_5k.txt vin vheld v(trk)
-.endc
-.end

@@ -1,0 +1,13 @@
+* THD of the full-scale 5 kHz tone into the ADC's switched capacitors, read from the held samples
+.param tone_freq=5k
+.include benches/include/adc_drive.sp
+
+.control
+* 50 us to settle and then one whole period of 80 samples
+save v(inp) v(inn) v(adcp) v(adcn) v(trk)
+tran 10n 250u 0 0.2u
+let vin = v(inp) - v(inn)
+let vheld = v(adcp) - v(adcn)
+wrdata adc_5k.txt vin vheld v(trk)
+.endc
+.end

@@ -21,7 +21,7 @@ The filter is the leapfrog form of a doubly terminated C-L-C ladder. Every trans
 | gmc_cmfb | cells/gmc_cmfb.spice | differential-difference common-mode amplifier |
 | gmc_bias | cells/gmc_bias.spice | cascoded mirror tree from iref |
 | gmc_trim | cells/gmc_trim.spice | 0.35, 0.70 and 1.40 pF floating units with hv switches |
-| gmc_buf | cells/gmc_buf.spice | two PMOS-input unity-gain followers, 6.2 µA |
+| gmc_buf | cells/gmc_buf.spice | two PMOS-input unity-gain followers, 5.8 µA |
 | gmc_int1 to gmc_int3 | cells/gmc_int1.spice and so on | the three integrators; gmc_int2 brings its CMFB output (cmc_amp) and its cells' control line (cmc) out as ports, joined in gmc_ladder |
 | gmc_ladder | cells/gmc_ladder.spice | the whole filter |
 
@@ -36,7 +36,7 @@ The filter is the leapfrog form of a doubly terminated C-L-C ladder. Every trans
 | trim2, trim1, trim0 | input | static trim code, 0 V or vdd |
 | vdd, vss | supply | 3.0 to 3.6 V, vss is the substrate |
 
-The rows hold for an ADC with 2 pF a side that samples at up to 400 kS/s, tracks for 1.25 µs of each period and resets its capacitors to vcm before each track phase (the adcload bench, rows adc_gain and adc_thd), and for a fixed 2 pF a side (every other whole-filter bench). A slower ADC, or one that does not reset its capacitors, loads the buffer less.
+The rows hold for an ADC with 2 pF a side that samples at up to 400 kS/s, tracks for 1.25 µs of each period and resets its capacitors to vcm before each track phase (the adcgain and adcthd benches, rows adc_gain and adc_thd), and for a fixed 2 pF a side (every other whole-filter bench). A slower ADC, or one that does not reset its capacitors, loads the buffer less.
 
 ## Results
 
@@ -86,7 +86,7 @@ This runs the tests, pytest for the project's own scripts, then `signoff run` on
 | `make gm` | DC transconductance of gmc_gm against 2/R at every corner |
 | `make trim` | trim bank switch resistance, off capacitance and noise at every corner |
 | `make cmgain` | common-mode gain of gmc_gm connected as a termination cell at every corner |
-| `make crossings JOBS=4` | ac, tone, cmfb, gmloop, startup and bufloop at the 16 crossing points and the +7 % passive point (crossings/crossings.toml), outside CI |
+| `make crossings JOBS=4` | ac, tone, cmfb, gmloop, startup and bufloop at the 16 crossing points and the +7 % passive point (crossings/crossings.toml), outside CI; `RESUME=1` reuses the runs that finished |
 | `make overload` | overload recovery at tt, ss_cold and ff_hot, outside CI |
 
 ## Folders

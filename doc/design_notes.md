@@ -158,7 +158,37 @@ The supply moves the cutoff by less than 0.02 kHz, so each cell of the table hol
 
 ## The buffer without its quarter tail unit stopped the switched-load transient
 
-In the whole filter the buffer with the quarter unit draws 6.18 µA at tt (supply bench, 73.28 µA against 67.1 µA without the buffer), because each tail unit carries 0.70 µA at the buffer's drain voltage instead of 0.667 µA. Without the quarter unit and with 0.25 pF at the output, the buffer drew 5.76 µA (72.86 µA in all) and bufloop still gave 65° or more at every corner, but adcload stopped with a time step too small at tt (in the transient at 51 µs) and at ff_hot (in the operating-point transient). That variant was withdrawn, and the buffer keeps the quarter unit and 0.3 pF. The 0.18 µA above the buffer's 6 µA budget is still open.
+Without the quarter unit and with 0.25 pF at the output, the buffer drew 5.76 µA (72.86 µA in all, supply bench) and bufloop still gave 65° or more at every corner, but adcload stopped with a time step too small at tt (in the transient at 51 µs) and at ff_hot (in the operating-point transient). That variant was withdrawn, and the buffer kept a fraction of a unit and 0.3 pF.
+
+## The quarter tail unit took the buffer over its budget
+
+The 6.18 µA once quoted for the buffer was the whole filter's supply current less that of the first cut without a buffer, which had no tail cascodes yet, so it did not measure the buffer alone. The bufcurrent bench runs gmc_buf by itself from its own supply source, with gmc_bias on another, and reads its current directly. With four and a quarter tail units it gave 5.995 µA at tt, 5.951 µA at ss_cold and 6.043 µA at ff_hot (`signoff sim signoff/apu_gmc_ladder.toml bufcurrent --corner CORNER`), so ff_hot missed the 6 µA budget. Each unit carries about 0.70 µA, not 0.667 µA, because the cascoded tail sits at a smaller drain voltage than the bias diode it copies.
+
+The quarter unit is now an eighth (w=0.5u l=20u, its cascode w=1u l=1u). The same bench gives 5.825 µA at tt, 5.785 µA at ss_cold and 5.868 µA at ff_hot, and the new bufslew bench (a 0.4 V step of one follower into the ADC's track switch, held on, and 2 pF, 20 % to 80 %) gives the slower edge at 1.119 V/µs at tt, 1.043 V/µs at ss_cold and 1.204 V/µs at ff_hot, above the 1 V/µs that a 1.25 µs track phase needs. Both benches are rows of the project's own configuration (buffer_current at most 6 µA, buffer_slew at least 1 V/µs).
+
+## One mismatch sample stopped the operating-point transient
+
+In the whole sign-off run of the circuit before this entry, the offset bench's mismatch sample 13 at tt stopped the operating-point transient (`optran 0 0 0 100n 300u 0`) with a time step too small after the trim search moved to code 2, so offset_sigma had no value. The deck of that run, rerun by itself with code 2 and only the operating point, failed the same way. A plain transient from rest with uic at 100 ns stopped at its first time point, with ngspice naming the input node inp.
+
+| Variant of the operating-point transient (sample 13, code 2) | Result |
+|---|---|
+| 100 ns steps, 300 µs, itl4=50 or 100 | failed, time step too small |
+| 100 ns steps, supplies ramped over 20 µs | converged, but V1 common mode 1.110 V and supply 49.1 µA: not settled |
+| 100 ns steps, supplies ramped over 100 µs | converged, V1 common mode 1.196 V and supply 69.6 µA: not settled |
+| 50, 30 or 10 ns steps, 300 µs, no ramp | converged, V1 1.19888/1.20278 V, outputs 1.19912/1.19670 V |
+| 50 ns steps, 200 µs, no ramp | converged at the same point |
+
+A 1 ms transient after each converged variant ended at the values of the 10 ns run, which shows that the ngspice operating point after a supply ramp keeps the transient's last state without settling it, so the ramp is not used. Steps of at most 50 ns for 200 µs took 31 to 36 s a run against 41 s for 100 ns and 300 µs on the same deck, so every operating point now comes from `optran 0 0 0 50n 200u 0`. The ac bench at tt gave the same cutoff to five digits with both settings (50.0744 kHz). These were scratch runs of the sign-off run's own deck and are not kept.
+
+The opsettle bench keeps the evidence for the 200 µs: it runs the same transient from rest, with the full supply from the first step, and prints the last time at which a node's common mode or the output moved by more than 0.1 mV, or the supply current by more than 0.1 µA. It gave 67.2 µs at tt, 60.5 µs at ss_cold and 73.3 µs at ff_hot (`signoff sim signoff/apu_gmc_ladder.toml opsettle --corner CORNER`), and it is a row of the project's own configuration (op_settle, at most 100 µs). A scratch rerun of the sign-off run's sample 13 deck with the present circuit and the new setting found code 3 (50.23 kHz) and an offset of 1.92 mV, with every common mode within 2.6 mV of vcm.
+
+## The offset bench no longer searches the trim code
+
+The trim code switches only capacitors onto the nodes, with no DC path, so the output offset cannot depend on it. In scratch runs of the sign-off run's sample 13 deck on the present circuit the offset was 1.9235 mV at code 0, 1.9220 mV at code 3 (after the search) and 1.9213 mV at code 7. The offset bench now holds the fixture's code 3 and skips the search, which took about four fifths of each of its 20 mismatch runs.
+
+## The switched-load bench was the last and longest run of the sign-off
+
+In the whole sign-off run of the previous circuit the spec check took 2042 s on 8 cores. Its runs start in the order of the rows, and the project's own rows come after the locked ones, so the three adcload runs (658 to 703 s each, a 1 kHz record and a 5 kHz record one after the other) started 718 s before the end, when every other run had been given a core, and ran alone at the end. The bench is now two, adcgain (the 1 kHz record, row adc_gain) and adcthd (the 5 kHz record, row adc_thd), with one shared include for the tone sources and the ADC clocks, so the two records run on two cores at once; `benches/sampled.py --record gain` or `--record thd` reads one record. The offset bench without its trim search (entry above) takes about 120 s off each of its 20 runs.
 
 ## The node 2 common-mode loop is broken at gmc_ladder
 
@@ -179,7 +209,9 @@ An earlier block run outside the project had given 3.77 kΩ for bit 0 at ss_cold
 
 ## The drawn gmc_int2 moved the cutoff down
 
-With gmc_int2 extracted and C3 resized for the buffer, the ac bench keeps code 3 at tt but lands at 48.6 kHz, and at ss with slow passives even code 0 gives 49.9 kHz at 27 °C, so the top of the trim range is used up there (crossing point ss_wcs_m40_3v0, cutoff 50.27 kHz at −40 °C). Every row is still met, but the trim range is no longer centred. Scaling the three main capacitors down by about 3 % together (xc1, xc3 and CAP_UNIT with xc2) would centre it again. It is listed in signoff/pending.
+With gmc_int2 extracted and C3 resized for the buffer, the ac bench kept code 3 at tt but landed at 48.6 kHz, and at ss with slow passives even code 0 gave 49.9 kHz at 27 °C, so the top of the trim range was used up there (crossing point ss_wcs_m40_3v0, cutoff 50.27 kHz at −40 °C).
+
+The three main capacitors are now scaled down together by about 3.7 % in area, which takes about 2.7 % off each whole node with its trim bank at code 3: xc1 and xc3 from 52 µm to 51 µm a side, and xc2 from 74 µm to 72.6 µm (CAP_UNIT 18.15 µm in the layout script, which still passes DRC and LVS). The ac bench at tt (`signoff sim signoff/apu_gmc_ladder.toml ac --corner tt`, gmc_int2 extracted) now keeps code 3 at 50.07 kHz, with code 4 at 46.94 kHz.
 
 ## Crossing runs on the present circuit
 
