@@ -50,7 +50,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
    * - DR8
      - Near cutoff the cells fed by V1 swing ±67 % of their feedback current at full scale, and the local loop's crossover rises at the peak current.
      - moderate
-     - gmloop judges the loop at rest and with V1 held at its full-scale peak (0.63 V differential) of either sign, and prints the worst. The overload-recovery run is a planned make target.
+     - gmloop judges the loop at rest and with V1 held at its full-scale peak (0.63 V differential) of either sign, and prints the worst. The overload-recovery run is ``make overload``.
      - gm_loop_phase_margin row (rest and both peaks); ``make overload`` (design notes).
    * - DR9
      - The offset stretch row needs about 0.15 % matching of every source, far beyond the sizes used.
@@ -106,4 +106,4 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - The overload margin was overstated. At full scale the feedback device of a cell fed by V1 cuts off 2.1 dB above full scale at tt and 1.3 dB at ff_hot.
      - moderate
      - The overload run adds 0.5 V peak near 50 kHz to 0.8 V peak at 45 kHz and the rail cases.
-     - ``make overload``: every node back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the circuit before the buffer (design notes; rerun listed in signoff/pending).
+     - ``make overload``: every node and the buffer's outputs back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the present circuit (design notes).

@@ -65,7 +65,7 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 
 The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors, an LVS match of 71 devices and 15 ports, and a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.2° at ff_hot (int_cmfb). Its planted layout fault is caught by LVS, and the planted one-cell input transconductor is caught by passband_gain. The gm block bench (`make gm`) gives Gm·R/2 of 0.9989 at tt, 0.9991 at ss_cold and 0.9987 at ff_hot, with R of 602, 656 and 548 kΩ.
 
-The runs outside CI are recorded in doc/design_notes.md. `make crossings` met every ac row at all 16 crossing points and the +7 % passive point before the buffer and the drawn gmc_int2 were merged, and every bench at the first crossing point on the present circuit. `make overload` brought every node back within 20 mV of vcm at the three corners (slowest 9.2 µs) before the buffer was merged. What remains of both is listed in signoff/pending.
+The runs outside CI are recorded in doc/design_notes.md. `make crossings` ran ac, tone, cmfb, gmloop, bufloop and startup at all 16 crossing points, and ac at the +7 % passive point, on the present circuit, and every figure met its row (cutoff 48.41 to 52.09 kHz, at least 27.25 dB at 150 kHz, THD at worst −88.2 dB, margins at least 62.9°, start-up at most 34.1 µs). `make overload` brought every node and the buffer's outputs back within 20 mV of vcm at tt, ss_cold and ff_hot, slowest 9.2 µs.
 
 ## Running it
 

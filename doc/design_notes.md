@@ -145,7 +145,7 @@ The cmfb loops of nodes 1 and 3 now start near 0° like node 2, and the trim cod
 
 The crossing configuration (crossings/crossings.toml) adds 16 corners to the specification's own: ss and ff process, all passives wcs or all bcs, −40 and 85 °C, 3.0 and 3.6 V. A 17th point, tt_rc_plus7, puts rppd and cap_cmim 7 % above typical through the kit's own parameters (`rsh_rppd = 278.2`, `cap_carea = 1.605e-15`, `cap_cpara = 1.07`), which override the kit's values (the gm bench there reads R = 644.1 kΩ against 602.06 kΩ at tt). `make crossings` runs ac, tone, cmfb, gmloop and startup (and bufloop once the buffer exists) at every point, at most JOBS runs at once, and writes build/crossings/table.md. A run that prints no figure is a failure in the table.
 
-Only the ac bench has been run at every point so far (`python crossings/run.py --benches ac --jobs 2`). Every point reached its operating point with the transient from rest and met every ac row.
+The first run, of the ac bench alone at every point on the circuit before the buffer (`python crossings/run.py --benches ac --jobs 2`), reached every operating point with the transient from rest and met every ac row.
 
 | Passives | Trim code | Cutoff at −40 °C (kHz) | Cutoff at 85 °C (kHz) | Stopband, worst (dB) |
 |---|---|---|---|---|
@@ -215,35 +215,42 @@ The three main capacitors are now scaled down together by about 3.7 % in area, w
 
 ## Crossing runs on the present circuit
 
-A run of `make crossings` on the present circuit (buffer, cascoded tails, gmc_int2 extracted, three runs at once) was stopped after nine runs to leave the machine to the whole sign-off run. Every figure it gave met its row.
+`make crossings` ran every bench at all 16 points and the +7 % passive point on the present circuit (buffer with its eighth tail unit, the main capacitors scaled, gmc_int2 extracted, operating points from the 50 ns transient), seven runs at once, resumed once with `--resume` after the job count was raised. All 97 runs gave their figures, every figure met its row, and build/crossings/table.md listed no failure.
 
-| Point | Bench | Figures |
-|---|---|---|
-| ss_wcs_m40_3v0 | ac | code 0, cutoff 50.27 kHz, 28.18 dB at 150 kHz, gain −0.017 dB |
-| ss_wcs_m40_3v0 | tone | THD −93.6 dB, gain −0.018 dB |
-| ss_wcs_m40_3v0 | cmfb | 69.6° |
-| ss_wcs_m40_3v0 | gmloop | 63.4° |
-| ss_wcs_m40_3v0 | bufloop | 65.1° (79.0° with the ADC capacitor on) |
-| ss_wcs_m40_3v0 | startup | 28.5 µs |
-| ss_wcs_m40_3v6 | ac | code 0, cutoff 50.26 kHz, 28.18 dB at 150 kHz |
-| ss_wcs_m40_3v6 | cmfb | 69.6° |
-| ss_wcs_m40_3v6 | gmloop | 63.4° |
+| Point | Code | Cutoff (kHz) | At 150 kHz (dB) | Gain at 1 kHz (dB) | THD (dB) | Tone gain (dB) | cmfb (°) | gmloop (°) | bufloop (°) | Start-up (µs) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_wcs_m40_3v0 | 0 | 52.09 | 27.25 | −0.017 | −94.0 | −0.018 | 69.6 | 63.4 | 64.8 | 28.6 |
+| ss_wcs_m40_3v6 | 0 | 52.08 | 27.25 | −0.017 | −94.5 | −0.018 | 69.6 | 63.4 | 64.8 | 28.2 |
+| ss_wcs_85_3v0 | 0 | 51.35 | 27.74 | −0.020 | −95.6 | −0.020 | 69.8 | 62.9 | 65.2 | 34.1 |
+| ss_wcs_85_3v6 | 0 | 51.34 | 27.74 | −0.020 | −96.1 | −0.020 | 69.9 | 62.9 | 65.2 | 33.9 |
+| ss_bcs_m40_3v0 | 7 | 49.13 | 28.89 | −0.017 | −88.3 | −0.017 | 67.9 | 63.3 | 65.1 | 28.2 |
+| ss_bcs_m40_3v6 | 7 | 49.12 | 28.89 | −0.017 | −88.7 | −0.017 | 68.0 | 63.4 | 65.1 | 27.7 |
+| ss_bcs_85_3v0 | 7 | 48.45 | 29.38 | −0.020 | −88.5 | −0.019 | 68.2 | 63.0 | 65.3 | 33.6 |
+| ss_bcs_85_3v6 | 7 | 48.44 | 29.38 | −0.020 | −89.0 | −0.019 | 68.2 | 63.1 | 65.3 | 33.0 |
+| ff_wcs_m40_3v0 | 0 | 52.06 | 27.26 | −0.017 | −94.1 | −0.018 | 69.2 | 63.4 | 64.8 | 27.4 |
+| ff_wcs_m40_3v6 | 0 | 52.05 | 27.26 | −0.017 | −94.6 | −0.018 | 69.2 | 63.5 | 64.8 | 31.6 |
+| ff_wcs_85_3v0 | 0 | 51.32 | 27.75 | −0.020 | −95.1 | −0.020 | 69.4 | 62.9 | 65.2 | 32.8 |
+| ff_wcs_85_3v6 | 0 | 51.31 | 27.75 | −0.020 | −95.6 | −0.020 | 69.5 | 62.9 | 65.1 | 32.3 |
+| ff_bcs_m40_3v0 | 7 | 49.10 | 28.89 | −0.017 | −88.4 | −0.017 | 67.2 | 63.3 | 65.2 | 27.0 |
+| ff_bcs_m40_3v6 | 7 | 49.09 | 28.90 | −0.017 | −88.8 | −0.017 | 67.2 | 63.3 | 65.1 | 26.6 |
+| ff_bcs_85_3v0 | 7 | 48.42 | 29.39 | −0.019 | −88.2 | −0.019 | 67.5 | 63.0 | 65.3 | 32.3 |
+| ff_bcs_85_3v6 | 7 | 48.41 | 29.39 | −0.019 | −88.7 | −0.019 | 67.5 | 63.0 | 65.3 | 31.8 |
 
-The other 14 points have not been run with these benches on the present circuit. They stay in signoff/pending.
+Slow passives take code 0 and fast passives code 7 at every process, so the trim range now just covers both ends: code 0 at ss with wcs passives gives 51.7 kHz at 27 °C, and code 7 at ff with bcs passives gives 48.8 kHz. At tt_rc_plus7 the search kept code 1, with a cutoff of 50.46 kHz, 28.15 dB at 150 kHz and −0.018 dB at 1 kHz. The lowest stopband is 27.25 dB and the lowest margin 62.9° (gmloop).
 
 ## Overload recovery
 
-The overload bench (`make overload`, tt, ss_cold and ff_hot) runs six cases one after another in one transient, each held for about 200 µs and then released to vcm through the 10 kΩ source resistors. The levels have 1 µs edges, and the tones start and stop at a zero crossing. The recovery time is the last time after the release at which any node's common mode (V1, V2 and node 3) is more than 20 mV from vcm. A node that is still out at the end of its 290 µs window fails the bench.
+The overload bench (`make overload`, tt, ss_cold and ff_hot) runs six cases one after another in one transient, each held for about 200 µs and then released to vcm through the 10 kΩ source resistors. The levels have 1 µs edges, and the tones start and stop at a zero crossing. The recovery time is the last time after the release at which any watched common mode (V1, V2, node 3 inside gmc_ladder, and the buffer's outputs) is more than 20 mV from vcm. A node that is still out at the end of its 290 µs window fails the bench. The transient holds its step to 0.1 µs, because with 0.5 µs it stopped with too small a step during the 45 kHz tone at tt and ff_hot once the tail cascodes were in.
 
-| Case | Recovery at tt (µs) | Peak common-mode error at tt (mV) | Recovery at ss_cold (µs) | Peak at ss_cold (mV) |
-|---|---|---|---|---|
-| 0.5 V peak at 50 kHz | 0 | 2.7 | 0 | 3.2 |
-| 0.8 V peak at 45 kHz | 0.09 | 113.5 | 0 | 96.5 |
-| inp and inn at 0 V | 1.08 | 74.3 | 1.04 | 55.9 |
-| inp and inn at 2.4 V | 1.13 | 206.5 | 2.03 | 727.3 |
-| inp at 2.4 V, inn at 0 V | 8.23 | 277.9 | 8.55 | 310.9 |
-| inp at 0 V, inn at 2.4 V | 8.21 | 277.9 | 8.40 | 310.9 |
+The figures below come from `make overload JOBS=2` on the present circuit (buffer with its eighth tail unit, the main capacitors scaled, gmc_int2 extracted, operating points from the 50 ns transient). Every node came back in every case, and build/overload/table.md listed no failure.
 
-At ff_hot the recoveries were 0, 0.94, 1.13, 1.64, 9.15 and 9.15 µs in the same order, with peaks of 16.0, 112.3, 95.7, 45.1, 248.8 and 248.8 mV. Every node came back in every case. With a 0.5 µs maximum step the transient stopped with too small a step during the 45 kHz tone at tt (576 µs) and ff_hot (555 µs) after the tail cascodes were added, so the bench now holds the step to 0.1 µs. The tt and ff_hot figures come from `make overload` with that step (the tt figures equal those of a run without the trim search at code 3), and the ss_cold column from the bench with the 0.5 µs step, which finished there.
+| Case | Recovery tt (µs) | Peak tt (mV) | Recovery ss_cold (µs) | Peak ss_cold (mV) | Recovery ff_hot (µs) | Peak ff_hot (mV) |
+|---|---|---|---|---|---|---|
+| 0.5 V peak at 50 kHz | 0 | 4.0 | 0 | 4.1 | 0 | 21.1 |
+| 0.8 V peak at 45 kHz | 0.19 | 106.4 | 0 | 86.2 | 1.09 | 109.5 |
+| inp and inn at 0 V | 1.09 | 72.9 | 1.05 | 54.4 | 1.12 | 94.3 |
+| inp and inn at 2.4 V | 1.12 | 202.7 | 2.26 | 709.6 | 1.67 | 44.8 |
+| inp at 2.4 V, inn at 0 V | 8.36 | 276.7 | 7.90 | 309.1 | 9.20 | 247.9 |
+| inp at 0 V, inn at 2.4 V | 8.31 | 277.1 | 7.54 | 309.7 | 9.16 | 248.2 |
 
-These overload runs were made before the output buffer and the drawn gmc_int2 were merged, when node 3 was the output pins. The bench now also watches node 3 inside gmc_ladder and the buffer's outputs, and it has not been run again on the present circuit.
+The slowest recovery is 9.2 µs, at ff_hot after the differential overload. The trim codes were 3, 0 and 7. The circuit before the buffer gave nearly the same figures (slowest 9.15 µs at ff_hot).
