@@ -56,7 +56,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - The offset stretch row needs about 0.15 % matching of every source, far beyond the sizes used.
      - moderate
      - None. The stretch row stays printed with its figure.
-     - offset_sigma stretch row, 20 samples: about 8 mV before the buffer gained its quarter tail unit, not measured in the last whole run (listed).
+     - offset_sigma stretch row, 20 samples: 8.89 mV in the last whole run (listed).
    * - DR10
      - A 2 % loss moves the cutoff −2.8 % only when it is on every node, −0.7 % on one node alone.
      - moderate

@@ -40,30 +40,33 @@ The rows hold for an ADC with 2 pF a side that samples at up to 400 kS/s, tracks
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` in a fresh clone. gmc_int2 is simulated from its extraction (capacitance only) and every other block from its schematic. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 6 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
+Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` in a fresh clone. gmc_int2 is simulated from its extraction (capacitance only) and every other block from its schematic. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 7 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cutoff (kHz) | 45 to 55 | 48.63 | 50.27 | 49.93 | met |
-| stopband, attenuation at 150 kHz (dB) | ≥ 24 | 29.14 | 28.17 | 28.60 | met |
+| cutoff (kHz) | 45 to 55 | 50.07 | 52.09 | 48.41 | met |
+| stopband, attenuation at 150 kHz (dB) | ≥ 24 | 28.39 | 27.25 | 29.39 | met |
 | passband_gain at 1 kHz (dB) | ±0.5 | −0.018 | −0.017 | −0.019 | met |
-| thd, 400 mV peak at 5 kHz (dB) | ≤ −46 | −91.3 | −93.7 | −89.1 | met |
-| thd_mismatch, worst of 10 samples at tt (dB) | ≤ −46 | −63.3 | | | met |
-| noise, 100 Hz to 50 kHz, .noise estimate (µVrms) | ≤ 150 | 128.4 | 127.7 | 124.1 | met |
-| supply_current (µA) | ≤ 80 | 72.4 | | | met |
+| thd, 400 mV peak at 5 kHz (dB) | ≤ −46 | −91.6 | −94.0 | −88.7 | met |
+| thd_mismatch, worst of 10 samples at tt (dB) | ≤ −46 | −63.8 | | | met |
+| noise, 100 Hz to 50 kHz, .noise estimate (µVrms) | ≤ 150 | 128.3 | 127.6 | 124.1 | met |
+| supply_current (µA) | ≤ 80 | 72.2 | | | met |
 | function_typical, tone gain at tt (dB) | ±0.5 | −0.018 | | | met |
 | function, tone gain (dB) | ±0.5 | −0.018 | −0.018 | −0.019 | met |
 | cmfb_phase_margin, worst node (°) | ≥ 50 | 68.9 | 69.6 | 67.5 | met |
 | gm_loop_phase_margin, worse of rest and peak (°) | ≥ 50 | 63.0 | 63.4 | 63.0 | met |
 | buffer_phase_margin, worse of ADC capacitor on and off (°) | ≥ 50 | 65.0 | 64.8 | 65.3 | met |
-| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 32.7 | 28.7 | 31.9 | met |
-| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.003 | −0.005 | −0.002 | met |
-| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −89.8 | −91.5 | −88.1 | met |
-| offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | | | | not measured, one sample's operating point failed |
+| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 32.6 | 28.6 | 31.8 | met |
+| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.004 | −0.004 | −0.002 | met |
+| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −90.1 | −92.5 | −87.8 | met |
+| buffer_current, gmc_buf alone (µA, project's own row) | ≤ 6 | 5.82 | 5.79 | 5.87 | met |
+| buffer_slew into the ADC switch and 2 pF (V/µs, project's own row) | ≥ 1 | 1.12 | 1.04 | 1.20 | met |
+| op_settle, settling from rest (µs, project's own row) | ≤ 100 | 66.9 | 60.3 | 73.0 | met |
+| offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | 8.89 | | | missed (listed) |
 | model_cutoff (%) | ≤ 3 | | | | not built (pending) |
 | model_thd (dB, stretch) | ≤ −55 | | | | not built |
 
-The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors, an LVS match of 71 devices and 15 ports, and a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.2° at ff_hot (int_cmfb). Its planted layout fault is caught by LVS, and the planted one-cell input transconductor is caught by passband_gain. The gm block bench (`make gm`) gives Gm·R/2 of 0.9989 at tt, 0.9991 at ss_cold and 0.9987 at ff_hot, with R of 602, 656 and 548 kΩ.
+The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors, an LVS match, and a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.3° at ff_hot (int_cmfb). Its planted layout fault is caught by LVS, and the planted one-cell input transconductor is caught by passband_gain. The gm block bench (`make gm`, run on the circuit before the capacitor and buffer changes, which do not touch gmc_gm) gives Gm·R/2 of 0.9989 at tt, 0.9991 at ss_cold and 0.9987 at ff_hot, with R of 602, 656 and 548 kΩ. The whole `.ci/run` took 2816 s on 8 cores, over the 30-minute aim (listed in signoff/pending).
 
 The runs outside CI are recorded in doc/design_notes.md. `make crossings` ran ac, tone, cmfb, gmloop, bufloop and startup at all 16 crossing points, and ac at the +7 % passive point, on the present circuit, and every figure met its row (cutoff 48.41 to 52.09 kHz, at least 27.25 dB at 150 kHz, THD at worst −88.2 dB, margins at least 62.9°, start-up at most 34.1 µs). `make overload` brought every node and the buffer's outputs back within 20 mV of vcm at tt, ss_cold and ff_hot, slowest 9.2 µs.
 

@@ -190,6 +190,10 @@ The trim code switches only capacitors onto the nodes, with no DC path, so the o
 
 In the whole sign-off run of the previous circuit the spec check took 2042 s on 8 cores. Its runs start in the order of the rows, and the project's own rows come after the locked ones, so the three adcload runs (658 to 703 s each, a 1 kHz record and a 5 kHz record one after the other) started 718 s before the end, when every other run had been given a core, and ran alone at the end. The bench is now two, adcgain (the 1 kHz record, row adc_gain) and adcthd (the 5 kHz record, row adc_thd), with one shared include for the tone sources and the ADC clocks, so the two records run on two cores at once; `benches/sampled.py --record gain` or `--record thd` reads one record. The offset bench without its trim search (entry above) takes about 120 s off each of its 20 runs.
 
+## The whole run is still over 30 minutes
+
+The whole `.ci/run` after the split and the shorter offset bench took 2816 s on 8 cores (spec check 2417 s), against 2770 s before. Its single runs took longer: ac at tt 342 s against 178 s, ac at ss_cold 386 s against 213 s, noise at tt 296 s against 190 s (run folder times of the two runs). The 50 ns operating-point steps explain only part of it. One operating point of the same deck took 34.2 s with 50 ns steps for 200 µs and 28.8 s with 100 ns steps for 300 µs, both alone on the idle machine (scratch runs), so an ac run with its six operating points should have grown by about 20 %. The rest of the difference is not isolated. The next steps are to time one bench alone with both settings, and to shorten the operating-point transient toward 150 µs, which still leaves twice the slowest settling from rest (73.0 µs at ff_hot in the opsettle row). It is listed in signoff/pending.
+
 ## The node 2 common-mode loop is broken at gmc_ladder
 
 gmc_int2 brings its CMFB output (cmc_amp) and its cells' control line (cmc) out as two ports, and gmc_ladder joins both to cmc2. The cmfb bench breaks node 2 there, so no probe reaches inside the drawn cell. Because one instance has the same net on two terminals, the loop script's `split` takes an optional terminal occurrence (`split gmc_ladder xint2 cmc2 cmc2_amp 1` moves only the cmc_amp terminal). The local loop of gmc_gm is judged in xgt1 of gmc_int1, which V1 drives at the same peak current as the drawn cells.
