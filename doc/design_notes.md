@@ -192,7 +192,7 @@ In the whole sign-off run of the previous circuit the spec check took 2042 s on 
 
 ## The whole run is still over 30 minutes
 
-The whole `.ci/run` after the split and the shorter offset bench took 2816 s on 8 cores (spec check 2417 s), against 2770 s before. Its single runs took longer: ac at tt 342 s against 178 s, ac at ss_cold 386 s against 213 s, noise at tt 296 s against 190 s (run folder times of the two runs). The 50 ns operating-point steps explain only part of it. One operating point of the same deck took 34.2 s with 50 ns steps for 200 µs and 28.8 s with 100 ns steps for 300 µs, both alone on the idle machine (scratch runs), so an ac run with its six operating points should have grown by about 20 %. The rest of the difference is not isolated. The next steps are to time one bench alone with both settings, and to shorten the operating-point transient toward 150 µs, which still leaves twice the slowest settling from rest (73.0 µs at ff_hot in the opsettle row). It is listed in signoff/pending.
+The whole `.ci/run` after the split and the shorter offset bench took 2816 s on 8 cores (spec check 2417 s), against 2770 s before. Its single runs took longer: ac at tt 342 s against 178 s, ac at ss_cold 386 s against 213 s, noise at tt 296 s against 190 s (run folder times of the two runs). The 50 ns operating-point steps explain only part of it. One operating point of the same deck took 34.2 s with 50 ns steps for 200 µs and 28.8 s with 100 ns steps for 300 µs, both alone on the idle machine (scratch runs), so an ac run with its six operating points should have grown by about 20 %. The ac bench at tt alone, run twice at once on the otherwise idle machine with the two settings (`signoff sim signoff/apu_gmc_ladder.toml ac --corner tt`, the 100 ns one on a copy), took 238 s with 50 ns steps and 193 s with 100 ns steps, with the same cutoff (50.074 kHz). So the steps cost about 23 %, and the same bench took 342 s inside the whole run, 1.44 times its time alone, while the run before had taken 178 s there. The rest of the difference comes from the machine's load during the run, which the project does not control. The next step is to shorten the operating-point transient toward 150 µs, which still leaves twice the slowest settling from rest (73.0 µs at ff_hot in the opsettle row). It is listed in signoff/pending.
 
 ## The node 2 common-mode loop is broken at gmc_ladder
 
