@@ -178,7 +178,7 @@ In the whole sign-off run of the circuit before this entry, the offset bench's m
 | 50, 30 or 10 ns steps, 300 µs, no ramp | converged, V1 1.19888/1.20278 V, outputs 1.19912/1.19670 V |
 | 50 ns steps, 200 µs, no ramp | converged at the same point |
 
-A 1 ms transient after each converged variant ended at the values of the 10 ns run, which shows that the ngspice operating point after a supply ramp keeps the transient's last state without settling it, so the ramp is not used. Steps of at most 50 ns for 200 µs took 31 to 36 s a run against 41 s for 100 ns and 300 µs on the same deck, so every operating point now comes from `optran 0 0 0 50n 200u 0`. The ac bench at tt gave the same cutoff to five digits with both settings (50.0744 kHz). These were scratch runs of the sign-off run's own deck and are not kept.
+A 1 ms transient after each converged variant ended at the values of the 10 ns run, which shows that the ngspice operating point after a supply ramp keeps the transient's last state without settling it, so the ramp is not used. Steps of at most 50 ns for 200 µs cost about a fifth more time than 100 ns for 300 µs (34.2 s against 28.8 s for one operating point, alone on the idle machine, scratch runs; an earlier comparison under load had shown the opposite and is not used). Every operating point now comes from `optran 0 0 0 50n 200u 0` all the same, because it converged where 100 ns steps stopped. The ac bench at tt gave the same cutoff to five digits with both settings (50.0744 kHz). These were scratch runs of the sign-off run's own deck and are not kept.
 
 The opsettle bench keeps the evidence for the 200 µs: it runs the same transient from rest, with the full supply from the first step, and prints the last time at which a node's common mode or the output moved by more than 0.1 mV, or the supply current by more than 0.1 µA. It gave 67.2 µs at tt, 60.5 µs at ss_cold and 73.3 µs at ff_hot (`signoff sim signoff/apu_gmc_ladder.toml opsettle --corner CORNER`), and it is a row of the project's own configuration (op_settle, at most 100 µs). A scratch rerun of the sign-off run's sample 13 deck with the present circuit and the new setting found code 3 (50.23 kHz) and an offset of 1.92 mV, with every common mode within 2.6 mV of vcm.
 
