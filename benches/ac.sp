@@ -6,9 +6,9 @@ rinp inps inp 10k
 rinn inns inn 10k
 .include benches/include/fixture.sp
 .include benches/include/trim_search.sp
-.include benches/include/cm_check.sp
 
 .control
+option keepopinfo
 ac dec 50 100 10meg
 let gain = db((v(outp) - v(outn))/(v(inps) - v(inns)))
 meas ac gain_1k_db find gain at=1k
@@ -18,5 +18,8 @@ meas ac rel_150k find rel at=150k
 let cutoff_khz = cutoff_hz/1000
 let atten_150k_db = -rel_150k
 print gain_1k_db cutoff_khz atten_150k_db
+* the operating point of the ac analysis, for the common-mode check
+setplot previous
 .endc
+.include benches/include/cm_check.sp
 .end

@@ -6,11 +6,15 @@ rinp inps inp 10k
 rinn inns inn 10k
 .include benches/include/fixture.sp
 .include benches/include/trim_search.sp
-.include benches/include/cm_check.sp
 
 .control
+option keepopinfo
 noise v(outp,outn) vinp dec 40 100 50k
 let noise_uvrms = onoise_total*1e6
 print noise_uvrms
+* the operating point of the noise analysis, before its two plots
+setplot previous
+setplot previous
 .endc
+.include benches/include/cm_check.sp
 .end

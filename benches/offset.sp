@@ -8,10 +8,11 @@ vinn inns 0 dc 1.2 ac -0.5
 rinp inps inp 10k
 rinn inns inn 10k
 .include benches/include/fixture.sp
-.include benches/include/cm_check.sp
 
 .control
+op
 let offset_mv = (v(outp) - v(outn))*1e3
 print offset_mv
 .endc
+.include benches/include/cm_check.sp
 .end

@@ -1,10 +1,10 @@
 * settling of the whole filter from rest, which the operating-point transient relies on
-* The other benches take every operating point from a 200 us transient from
-* rest (benches/include/ladder.sp). This bench runs that transient itself, with
-* the full supply from the first step, and prints the last time at which each
-* node's common mode, the differential output and the supply current were
-* still away from their final values. op_settle_us, the latest of them, must
-* stay well inside 200 us.
+* The other benches take every operating point from a 150 us transient from
+* rest (benches/include/ladder.sp). This bench runs the same transient for
+* 200 us, with the full supply from the first step, and prints the last time
+* at which each node's common mode, the differential output and the supply
+* current were still away from their values at 200 us. op_settle_us, the
+* latest of them, must stay well inside 150 us.
 .include cells/gmc_int1.spice
 .include cells/gmc_int3.spice
 .include cells/gmc_ladder.spice

@@ -31,6 +31,10 @@ rinp inps inp 10k
 rinn inns inn 10k
 .include benches/include/fixture.sp
 .include benches/include/trim_search.sp
+.control
+* the operating point for the common-mode check
+op
+.endc
 .include benches/include/cm_check.sp
 
 .control

@@ -12,7 +12,7 @@ rinn inns inn 10k
 .control
 alterparam hold=0
 reset
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 150u 0
 option temp=$trim_temp
 tran 0.1u 300u
 let cm_error = abs((v(outp) + v(outn))/2 - v(vcm))

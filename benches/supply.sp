@@ -6,7 +6,6 @@ rinp inps inp 10k
 rinn inns inn 10k
 .include benches/include/fixture.sp
 .include benches/include/trim_search.sp
-.include benches/include/cm_check.sp
 
 .control
 tran 1u 200u
@@ -14,4 +13,6 @@ meas tran idd_avg avg i(vsup) from=100u to=200u
 let idd_ua = -idd_avg*1e6
 print idd_ua
 .endc
+* the transient's first point is its operating point
+.include benches/include/cm_check.sp
 .end

@@ -6,10 +6,13 @@ rinp inps inp 10k
 rinn inns inn 10k
 .include benches/include/fixture.sp
 .include benches/include/trim_search.sp
-.include benches/include/cm_check.sp
 
 .control
 tran 0.5u 1.2m 0 0.5u
+.endc
+* the transient's first point is its operating point
+.include benches/include/cm_check.sp
+.control
 linearize v(inp) v(inn) v(outp) v(outn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)

@@ -21,4 +21,3 @@ xrstin rst rsti 0 0 sg13_hv_nmos w=1u l=0.45u
 
 .include benches/include/adc_fixture.sp
 .include benches/include/trim_search.sp
-.include benches/include/cm_check.sp

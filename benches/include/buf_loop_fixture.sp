@@ -14,5 +14,9 @@ rrst rsts rst 10k
 
 .include benches/include/adc_fixture.sp
 .include benches/include/trim_search.sp
+.control
+* the operating point for the common-mode check
+op
+.endc
 .include benches/include/cm_check.sp
 .end

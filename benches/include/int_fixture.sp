@@ -40,7 +40,7 @@ xtrim2b v2p v2n vcm trim2 trim1 trim0 vdd 0 gmc_trim
 
 * operating point by a transient from rest, then node 2 within 50 mV of vcm
 .control
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 150u 0
 op
 let cm2 = abs((v(v2p) + v(v2n))/2 - v(vcm))
 echo "node 2 common mode off vcm by $&cm2 V"

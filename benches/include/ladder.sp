@@ -22,14 +22,15 @@ rt0 t0s trim0 10k
 
 xdut inp inn outp outn vcm iref trim2 trim1 trim0 vdd 0 gmc_ladder
 
-* find every operating point by a 200 us transient from rest, in steps of at
-* most 50 ns (about three times the 72 us that the slowest node took to settle
-* to 0.1 mV from rest at tt; 100 ns steps stopped with a time step too small in
-* one mismatch sample)
+* find every operating point by a 150 us transient from rest, in steps of at
+* most 50 ns (about twice the 73.0 us that the slowest node common mode, the
+* output or the supply current took to settle from rest, at ff_hot in the
+* opsettle row; 100 ns steps stopped with a time step too small in one
+* mismatch sample)
 * Newton and gmin stepping throw the kit's MOS and rppd devices to kilovolt
 * iterates, where the rppd chains pinch off and float, and a transient after
 * failed stepping starts from that state. Every reset drops this setting, so
 * each reset in the benches repeats it.
 .control
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 150u 0
 .endc

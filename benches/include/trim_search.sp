@@ -1,44 +1,35 @@
 * trim search at 27 C and 3.3 V, corner process held
+* the corner's supply, read from its parameter before the search alters it
+* (a reset evaluates the vector again, with the altered value)
+.csparam trim_vdd_param = {vdd}
 .control
 set trim_temp = $temp
-op
-let trim_vec = v(vdd)
+let trim_vec = trim_vdd_param
 set trim_vdd = $&trim_vec
 echo "trim search at 27 C, 3.3 V (the corner runs at $trim_temp C, $trim_vdd V)"
 alterparam vdd=3.3
 
-* binary search for the largest code still at or above 50 kHz, then the skipped neighbour
-set trim_code = 0
-set trim_bit = 4
+* search for the largest code still at or above 50 kHz and its neighbour above.
+* Code 3 is measured first. The cutoff goes as 1/(C0 + k Cu), with the fixed
+* capacitance C0 about 12 trim units (codes 3 and 4 gave 50.07 and 46.94 kHz
+* in the ac bench at tt), so code 3's cutoff predicts the code to measure next.
+* From there the search steps one code up after a cutoff at or above 50 kHz
+* and one code down after one below, until two neighbouring codes bracket
+* 50 kHz or the range ends. The prediction only picks the start of that walk,
+* so a wrong one costs steps, never the result.
 set trim_low = -1
 set trim_high = -1
 set trim_f_low = 0
 set trim_f_high = 0
-repeat 5
-  set trim_try = -1
-  if $trim_bit ge 1
-    let trim_vec = $trim_code + $trim_bit
-    set trim_try = $&trim_vec
-  else
-    if $trim_low < 0
-      if $trim_high gt 0
-        set trim_try = 0
-      end
-    else
-      let trim_vec = $trim_code + 1
-      if $trim_high < 0
-        if trim_vec < 8
-          set trim_try = $&trim_vec
-        end
-      end
-      if $trim_high gt trim_vec
-        set trim_try = $&trim_vec
-      end
-    end
-  end
+set trim_try = 3
+set trim_done = 0
+set trim_count = 0
+repeat 9
+  if $trim_done = 0
 
 * measure the cutoff at the code tried
-  if $trim_try ge 0
+    let trim_vec = $trim_count + 1
+    set trim_count = $&trim_vec
     let trim_vec = floor($trim_try/4)
     set trim_s2 = $&trim_vec
     let trim_vec = floor($trim_try/2) - 2*floor($trim_try/4)
@@ -49,7 +40,7 @@ repeat 5
     alterparam trim_b1=$trim_s1
     alterparam trim_b0=$trim_s0
     reset
-    optran 0 0 0 50n 200u 0
+    optran 0 0 0 50n 150u 0
     option temp=27
 
 * drop old results first, so that a failed operating point cannot reuse them
@@ -60,19 +51,66 @@ repeat 5
     meas ac trim_f3 when trim_rel=-3.0103
     set trim_f = $&trim_f3
     echo "trim code $trim_try: cutoff $trim_f Hz"
+
+* the highest code at or above 50 kHz and the lowest code below it so far
     if $trim_f ge 50e3
-      set trim_low = $trim_try
-      set trim_f_low = $trim_f
-      if $trim_bit ge 1
-        set trim_code = $trim_try
+      if $trim_try gt $trim_low
+        set trim_low = $trim_try
+        set trim_f_low = $trim_f
       end
+      let trim_vec = $trim_try + 1
     else
-      set trim_high = $trim_try
-      set trim_f_high = $trim_f
+      if $trim_high < 0
+        set trim_high = $trim_try
+        set trim_f_high = $trim_f
+      end
+      if $trim_try < $trim_high
+        set trim_high = $trim_try
+        set trim_f_high = $trim_f
+      end
+      let trim_vec = $trim_try - 1
     end
+    set trim_next = $&trim_vec
+
+* after code 3, start the walk at the predicted code, if it is another
+    if $trim_count = 1
+      let trim_vec = floor(15*$trim_f/50e3 - 12)
+      if trim_vec < 0
+        let trim_vec = 0
+      end
+      if trim_vec > 7
+        let trim_vec = 7
+      end
+      if trim_vec ne 3
+        set trim_next = $&trim_vec
+      end
+    end
+
+* stop at a bracket or at either end of the range
+    if $trim_low ge 0
+      let trim_vec = $trim_low + 1
+      if $trim_high = $&trim_vec
+        set trim_done = 1
+      end
+    end
+    if $trim_low = 7
+      set trim_done = 1
+    end
+    if $trim_high = 0
+      set trim_done = 1
+    end
+    set trim_try = $trim_next
   end
-  let trim_vec = floor($trim_bit/2)
-  set trim_bit = $&trim_vec
+end
+if $trim_done = 0
+  echo "error: the trim search found no bracket of 50 kHz in $trim_count measurements"
+  quit 1
+end
+
+* the code: the highest at or above 50 kHz, or 0 when every code is below
+set trim_code = 0
+if $trim_low ge 0
+  set trim_code = $trim_low
 end
 
 * keep the nearer of the two bracketing codes in log frequency
@@ -97,7 +135,7 @@ alterparam trim_b1=$trim_s1
 alterparam trim_b0=$trim_s0
 alterparam vdd=$trim_vdd
 reset
-optran 0 0 0 50n 200u 0
+optran 0 0 0 50n 150u 0
 option temp=$trim_temp
 echo "trim_code = $trim_code"
 

@@ -194,6 +194,19 @@ In the whole sign-off run of the previous circuit the spec check took 2042 s on 
 
 The whole `.ci/run` after the split and the shorter offset bench took 2816 s on 8 cores (spec check 2417 s), against 2770 s before. Its single runs took longer: ac at tt 342 s against 178 s, ac at ss_cold 386 s against 213 s, noise at tt 296 s against 190 s (run folder times of the two runs). The 50 ns operating-point steps explain only part of it. One operating point of the same deck took 34.2 s with 50 ns steps for 200 µs and 28.8 s with 100 ns steps for 300 µs, both alone on the idle machine (scratch runs), so an ac run with its six operating points should have grown by about 20 %. The ac bench at tt alone, run twice at once on the otherwise idle machine with the two settings (`signoff sim signoff/apu_gmc_ladder.toml ac --corner tt`, the 100 ns one on a copy), took 238 s with 50 ns steps and 193 s with 100 ns steps, with the same cutoff (50.074 kHz). So the steps cost about 23 %, and the same bench took 342 s inside the whole run, 1.44 times its time alone, while the run before had taken 178 s there. The rest of the difference comes from the machine's load during the run, which the project does not control. The next step is to shorten the operating-point transient toward 150 µs, which still leaves twice the slowest settling from rest (73.0 µs at ff_hot in the opsettle row). It is listed in signoff/pending.
 
+## Operating points took nearly all of the run's time
+
+Every operating point comes from a transient from rest, and every whole-filter bench ran six or seven of them: one only to read the corner's supply before the trim search, three or four for the binary search, one for the common-mode check and one for its own analysis. The tone bench at tt took 138 s, of which its 1.2 ms transient was about 16 s (`signoff sim signoff/apu_gmc_ladder.toml tone --corner tt`, four benches at once on the otherwise idle machine). A warm start does not help: in scratch runs of the ac deck at tt, Newton iteration after a converged operating point ended in NaN even with nothing changed, because ngspice starts it from its initial junction values, and an operating-point transient of 5 µs after one of 200 µs ended far from the first result, because that transient always starts from rest.
+
+Four changes cut the count and the length, and none touches the circuit:
+
+- The trim search reads the corner's supply from a `.csparam` vector, so it needs no operating point before it starts.
+- The common-mode check reads the operating point that the bench's own analysis used: the plot that `option keepopinfo` leaves before an ac or noise plot, or the first point of a transient. It stops with an error if the plot holds vcm at 0 V, as an ac plot does, so it cannot check the wrong plot. The offset bench checks the operating point that it prints, and the loop benches keep one operating point for the check, because each of their loops resets the circuit.
+- The search measures code 3 first. The cutoff goes as 1/(C0 + k Cu) with C0 about 12 trim units, so code 3's cutoff predicts the code to measure next, and from there the search steps one code at a time until two neighbouring codes bracket 50 kHz or the range ends. It keeps the same code as the binary search whenever the cutoff falls with the code. It took two measurements at tt (codes 3 and 4) and three at ss_cold (3, 0, 1) and ff_hot (3, 6, 7), against three or four.
+- The operating-point transient runs 150 µs instead of 200 µs. The opsettle bench at all 16 crossing points (`crossings/run.py --benches opsettle`) settled within 74.6 µs at worst (ss, slow passives, 85 °C, 3.0 V) and within 58.8 µs at best, so 150 µs is twice the slowest settling.
+
+With these, single runs gave the same figures as before: cutoff 50.07416, 52.09032 and 48.40933 kHz at tt, ss_cold and ff_hot, noise 128.34 µV and THD −91.573 dB at tt (−91.572 dB before), supply 72.20 µA, cmfb 68.86° and bufloop 65.03° at tt, and adc_thd −90.44 dB at tt against −90.06 dB in the same kind of run before (`signoff sim` of each bench at one corner, seven at once). The ac bench at tt took 62 s against 157 s, tone 72 s against 138 s, cmfb 162 s against 236 s and adcthd 255 s against 309 s; the older runs had four benches at once and the newer seven, so the saving is if anything larger. The ac bench at all 16 crossing points and tt_rc_plus7 (`crossings/run.py --benches ac`) kept every code and every cutoff of the crossing table below to two decimals.
+
 ## The node 2 common-mode loop is broken at gmc_ladder
 
 gmc_int2 brings its CMFB output (cmc_amp) and its cells' control line (cmc) out as two ports, and gmc_ladder joins both to cmc2. The cmfb bench breaks node 2 there, so no probe reaches inside the drawn cell. Because one instance has the same net on two terminals, the loop script's `split` takes an optional terminal occurrence (`split gmc_ladder xint2 cmc2 cmc2_amp 1` moves only the cmc_amp terminal). The local loop of gmc_gm is judged in xgt1 of gmc_int1, which V1 drives at the same peak current as the drawn cells.
