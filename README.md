@@ -40,7 +40,7 @@ The rows hold for an ADC with 2 pF a side that samples at up to 400 kS/s, tracks
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` in a fresh clone. gmc_int2 is simulated from its extraction (capacitance only) and every other block from its schematic. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 7 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
+Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` of commit 1154cf8 in a fresh clone. gmc_int2 is simulated from its extraction (capacitance only) and every other block from its schematic. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 7 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -56,9 +56,9 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | cmfb_phase_margin, worst node (°) | ≥ 50 | 68.9 | 69.6 | 67.5 | met |
 | gm_loop_phase_margin, worse of rest and peak (°) | ≥ 50 | 63.0 | 63.4 | 63.0 | met |
 | buffer_phase_margin, worse of ADC capacitor on and off (°) | ≥ 50 | 65.0 | 64.8 | 65.3 | met |
-| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 32.6 | 28.6 | 31.8 | met |
-| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.004 | −0.004 | −0.002 | met |
-| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −90.1 | −92.5 | −87.8 | met |
+| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 32.4 | 28.6 | 31.8 | met |
+| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.003 | −0.004 | −0.001 | met |
+| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −90.4 | −92.8 | −87.4 | met |
 | buffer_current, gmc_buf alone (µA, project's own row) | ≤ 6 | 5.82 | 5.79 | 5.87 | met |
 | buffer_slew into the ADC switch and 2 pF (V/µs, project's own row) | ≥ 1 | 1.12 | 1.04 | 1.20 | met |
 | op_settle, settling from rest (µs, project's own row) | ≤ 100 | 66.9 | 60.3 | 73.0 | met |
@@ -66,7 +66,7 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | model_cutoff (%) | ≤ 3 | | | | not built (pending) |
 | model_thd (dB, stretch) | ≤ −55 | | | | not built |
 
-The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors, an LVS match, and a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.3° at ff_hot (int_cmfb). Its planted layout fault is caught by LVS, and the planted one-cell input transconductor is caught by passband_gain. The gm block bench (`make gm`, run on the circuit before the capacitor and buffer changes, which do not touch gmc_gm) gives Gm·R/2 of 0.9989 at tt, 0.9991 at ss_cold and 0.9987 at ff_hot, with R of 602, 656 and 548 kΩ. The whole `.ci/run` took 2816 s on 8 cores, over the 30-minute aim (listed in signoff/pending).
+The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors, an LVS match, and a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.3° at ff_hot (int_cmfb). Its planted layout fault is caught by LVS, and the planted one-cell input transconductor is caught by passband_gain. The gm block bench (`make gm`, run on the circuit before the capacitor and buffer changes, which do not touch gmc_gm) gives Gm·R/2 of 0.9989 at tt, 0.9991 at ss_cold and 0.9987 at ff_hot, with R of 602, 656 and 548 kΩ. The whole `.ci/run` took 829 s on 8 cores, with 709 s for the spec check and 70 s for the faults check.
 
 The runs outside CI are recorded in doc/design_notes.md. `make crossings` ran ac, tone, cmfb, gmloop, bufloop and startup at all 16 crossing points, and ac at the +7 % passive point, on the present circuit, and every figure met its row (cutoff 48.41 to 52.09 kHz, at least 27.25 dB at 150 kHz, THD at worst −88.2 dB, margins at least 62.9°, start-up at most 34.1 µs). `make overload` brought every node and the buffer's outputs back within 20 mV of vcm at tt, ss_cold and ff_hot, slowest 9.2 µs.
 

@@ -192,7 +192,7 @@ In the whole sign-off run of the previous circuit the spec check took 2042 s on 
 
 ## The whole run is still over 30 minutes
 
-The whole `.ci/run` after the split and the shorter offset bench took 2816 s on 8 cores (spec check 2417 s), against 2770 s before. Its single runs took longer: ac at tt 342 s against 178 s, ac at ss_cold 386 s against 213 s, noise at tt 296 s against 190 s (run folder times of the two runs). The 50 ns operating-point steps explain only part of it. One operating point of the same deck took 34.2 s with 50 ns steps for 200 µs and 28.8 s with 100 ns steps for 300 µs, both alone on the idle machine (scratch runs), so an ac run with its six operating points should have grown by about 20 %. The ac bench at tt alone, run twice at once on the otherwise idle machine with the two settings (`signoff sim signoff/apu_gmc_ladder.toml ac --corner tt`, the 100 ns one on a copy), took 238 s with 50 ns steps and 193 s with 100 ns steps, with the same cutoff (50.074 kHz). So the steps cost about 23 %, and the same bench took 342 s inside the whole run, 1.44 times its time alone, while the run before had taken 178 s there. The rest of the difference comes from the machine's load during the run, which the project does not control. The next step is to shorten the operating-point transient toward 150 µs, which still leaves twice the slowest settling from rest (73.0 µs at ff_hot in the opsettle row). It is listed in signoff/pending.
+The whole `.ci/run` after the split and the shorter offset bench took 2816 s on 8 cores (spec check 2417 s), against 2770 s before. Its single runs took longer: ac at tt 342 s against 178 s, ac at ss_cold 386 s against 213 s, noise at tt 296 s against 190 s (run folder times of the two runs). The 50 ns operating-point steps explain only part of it. One operating point of the same deck took 34.2 s with 50 ns steps for 200 µs and 28.8 s with 100 ns steps for 300 µs, both alone on the idle machine (scratch runs), so an ac run with its six operating points should have grown by about 20 %. The ac bench at tt alone, run twice at once on the otherwise idle machine with the two settings (`signoff sim signoff/apu_gmc_ladder.toml ac --corner tt`, the 100 ns one on a copy), took 238 s with 50 ns steps and 193 s with 100 ns steps, with the same cutoff (50.074 kHz). So the steps cost about 23 %, and the same bench took 342 s inside the whole run, 1.44 times its time alone, while the run before had taken 178 s there. The rest of the difference comes from the machine's load during the run, which the project does not control. The next step is to shorten the operating-point transient toward 150 µs, which still leaves twice the slowest settling from rest (73.0 µs at ff_hot in the opsettle row). It stayed listed in signoff/pending until the changes of the next entry.
 
 ## Operating points took nearly all of the run's time
 
@@ -206,6 +206,8 @@ Four changes cut the count and the length, and none touches the circuit:
 - The operating-point transient runs 150 µs instead of 200 µs. The opsettle bench at all 16 crossing points (`crossings/run.py --benches opsettle`) settled within 74.6 µs at worst (ss, slow passives, 85 °C, 3.0 V) and within 58.8 µs at best, so 150 µs is twice the slowest settling.
 
 With these, single runs gave the same figures as before: cutoff 50.07416, 52.09032 and 48.40933 kHz at tt, ss_cold and ff_hot, noise 128.34 µV and THD −91.573 dB at tt (−91.572 dB before), supply 72.20 µA, cmfb 68.86° and bufloop 65.03° at tt, and adc_thd −90.44 dB at tt against −90.06 dB in the same kind of run before (`signoff sim` of each bench at one corner, seven at once). The ac bench at tt took 62 s against 157 s, tone 72 s against 138 s, cmfb 162 s against 236 s and adcthd 255 s against 309 s; the older runs had four benches at once and the newer seven, so the saving is if anything larger. The ac bench at all 16 crossing points and tt_rc_plus7 (`crossings/run.py --benches ac`) kept every code and every cutoff of the crossing table below to two decimals.
+
+The whole `.ci/run` of commit 1154cf8, in a fresh clone with an empty HOME, then took 829 s on 8 cores against 2816 s before, with 709 s for the spec check and 70 s for the faults check, and gave the same verdicts (apu_gmc_ladder SIGNOFF OPEN with only model_cutoff open, gmc_int2 SIGNOFF PASS). Its figures are in the README's results table.
 
 ## The node 2 common-mode loop is broken at gmc_ladder
 
