@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
-.PHONY: all setup main bench gm trim layout cmgain crossings overload test signoff check clean
+.PHONY: all setup main bench gm trim trimcodes model-records layout cmgain crossings overload test signoff check clean
 
 all: main
 
@@ -39,6 +39,10 @@ gm: setup layout
 trim: setup layout
 	for corner in tt ss_cold ff_hot; do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) trim --corner $$corner || exit 1; done
 
+# cutoff of every trim code at tt, for the datasheet's trim table
+trimcodes: setup layout
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) trimcodes --corner tt --samples 0 --out build/trimcodes
+
 # drawn gmc_int2 and its picture, rebuilt every time because it takes two seconds
 layout:
 	$(KLAYOUT) layout/gmc_int2.py build/gds/gmc_int2.gds
@@ -60,6 +64,13 @@ cmgain: setup layout
 # overload recovery at the specification's corners
 overload: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --benches overload --points "tt ss_cold ff_hot" --jobs $(JOBS) --out build/overload
+
+# model parameters at every corner, then its long records
+model-records: setup layout
+	for corner in tt ss_cold ff_hot; do \
+		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
+		$(PYTHON) model/records.py build/model/$$corner/spec/model/$$corner/model.params --out build/model_records/$$corner || exit 1; \
+	done
 
 # pytest on the project's own scripts
 test: setup

@@ -18,6 +18,11 @@ meas ac rel_150k find rel at=150k
 let cutoff_khz = cutoff_hz/1000
 let atten_150k_db = -rel_150k
 print gain_1k_db cutoff_khz atten_150k_db
+
+* response for the datasheet
+let response = (v(outp) - v(outn))/(v(inps) - v(inns))
+wrdata ac_response.txt response
+
 * the operating point of the ac analysis, for the common-mode check
 setplot previous
 .endc

@@ -34,6 +34,7 @@ let r_kohm = v(rtop)/1u/1e3
 set r_kohm = $&r_kohm
 dc vdiff -0.6 0.6 0.01
 let idiff = i(voutp) - i(voutn)
+wrdata gm_dc.txt idiff
 let gm = deriv(idiff)
 meas dc gm_s find gm at=0
 meas dc gm_s_400m find gm at=0.4

@@ -12,8 +12,12 @@ option keepopinfo
 noise v(outp,outn) vinp dec 40 100 50k
 let noise_uvrms = onoise_total*1e6
 print noise_uvrms
-* the operating point of the noise analysis, before its two plots
+
+* spectrum for the datasheet, from the plot before the integrated one
 setplot previous
+wrdata noise_density.txt onoise_spectrum
+
+* the operating point of the noise analysis, before the spectrum
 setplot previous
 .endc
 .include benches/include/cm_check.sp
