@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
-.PHONY: all setup main bench gm trim layout cmgain crossings overload test signoff check clean
+.PHONY: all setup main bench gm trim layout cmgain crossings overload datasheet test signoff check clean
 
 all: main
 
@@ -60,6 +60,22 @@ cmgain: setup layout
 # overload recovery at the specification's corners
 overload: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH $(PYTHON) crossings/run.py --benches overload --points "tt ss_cold ff_hot" --jobs $(JOBS) --out build/overload
+
+# datasheet tables and plots from the last whole run and the model's records, e.g.
+# make datasheet RUN='`.ci/run` of commit abc1234'
+# A plot whose input file does not exist is skipped with a note.
+RUN ?=
+MODEL_RECORDS ?= build/model_records
+SPEC_RUNS := build/signoff/apu_gmc_ladder/spec
+RESPONSES := $(foreach corner,tt ss_cold ff_hot,$(if $(wildcard $(SPEC_RUNS)/ac/$(corner)/ac_response.txt),--response $(corner)=$(SPEC_RUNS)/ac/$(corner)/ac_response.txt))
+datasheet: setup
+	@test -n '$(RUN)' || { echo "error: name the run that made $(SPEC_RUNS), e.g. RUN='\`.ci/run\` of commit abc1234'" >&2; exit 1; }
+	$(PYTHON) doc/datasheet_tables.py $(SPEC_RUNS)/values.csv --run '$(RUN)'
+	$(PYTHON) doc/plots.py --run '$(RUN)' --out doc $(RESPONSES) \
+		$(addprefix --noise ,$(wildcard $(SPEC_RUNS)/noise/tt/noise_density.txt)) \
+		$(addprefix --adc ,$(wildcard $(SPEC_RUNS)/adcthd/tt/adc_5k.txt)) \
+		$(addprefix --model-thd ,$(wildcard $(MODEL_RECORDS)/thd_vs_amplitude.csv)) \
+		$(addprefix --model-noise ,$(wildcard $(MODEL_RECORDS)/noise_density.csv))
 
 # pytest on the project's own scripts
 test: setup

@@ -11,6 +11,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from thd import RecordError, read_wrdata  # noqa: E402
 
+# read delay after the track end, and the 5 kHz record's tone and window
+HOLD = 0.25e-6
+THD_FREQ = 5e3
+THD_SAMPLES = 80
+
 
 def read_record(path):
     """Return time, input, held output and track gate of a 'time vin time vheld time vtrack' record."""
@@ -101,10 +106,10 @@ def main(argv=None):
     parser.add_argument("--gain-freq", type=float, default=1e3)
     parser.add_argument("--gain-samples", type=int, default=40, help="samples in the sine fit")
     parser.add_argument("--thd-file", default=os.path.join(folder, "adc_5k.txt"))
-    parser.add_argument("--thd-freq", type=float, default=5e3)
+    parser.add_argument("--thd-freq", type=float, default=THD_FREQ)
     parser.add_argument("--thd-periods", type=int, default=1, help="whole tone periods in the FFT")
-    parser.add_argument("--thd-samples", type=int, default=80, help="samples in the sine fit")
-    parser.add_argument("--hold", type=float, default=0.25e-6, help="read delay after the track end (s)")
+    parser.add_argument("--thd-samples", type=int, default=THD_SAMPLES, help="samples in the sine fit")
+    parser.add_argument("--hold", type=float, default=HOLD, help="read delay after the track end (s)")
     parser.add_argument("--harmonics", type=int, default=9)
     args = parser.parse_args(argv)
 
