@@ -66,7 +66,7 @@ overload: setup layout
 # A plot whose input file does not exist is skipped with a note.
 RUN ?=
 MODEL_RECORDS ?= build/model_records
-SPEC_RUNS := build/signoff/apu_gmc_ladder/spec
+SPEC_RUNS ?= build/signoff/apu_gmc_ladder/spec
 RESPONSES := $(foreach corner,tt ss_cold ff_hot,$(if $(wildcard $(SPEC_RUNS)/ac/$(corner)/ac_response.txt),--response $(corner)=$(SPEC_RUNS)/ac/$(corner)/ac_response.txt))
 datasheet: setup
 	@test -n '$(RUN)' || { echo "error: name the run that made $(SPEC_RUNS), e.g. RUN='\`.ci/run\` of commit abc1234'" >&2; exit 1; }

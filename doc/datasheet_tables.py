@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import glob
 import math
 import os
 import re
@@ -110,19 +111,48 @@ def parse_where(text, corners):
     return match["corner"], sample, match["statistic"]
 
 
-def source_label(row, netlists, drawn):
+def run_folders(runs, bench, where):
+    """Run folders of one value: its corner or sample, or every sample of a statistic."""
+    corner, sample, statistic = where
+    if statistic:
+        found = sorted(glob.glob(os.path.join(runs, bench, f"{corner}_sample_*")))
+    else:
+        found = [os.path.join(runs, bench, corner if sample is None else f"{corner}_sample_{sample}")]
+    found = [folder for folder in found if os.path.isdir(folder)]
+    if not found:
+        raise TableError(f"no run folder of bench {bench} at {corner}" + f" sample {sample}" * bool(sample)
+                         + f" under {runs}")
+    return found
+
+
+def extracted_in(folder, drawn):
+    """The drawn cells whose extraction a run simulated, from the cells it was given."""
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        raise TableError(f"no cells.spice in {folder}")
+    with open(path) as handle:
+        text = handle.read()
+    return tuple(cell for cell in drawn if re.search(rf"^\* {re.escape(cell)}, extracted\b", text, re.M))
+
+
+def source_label(row, entries, corners, drawn, runs):
     if row["figure"].startswith("model."):
         return "model"
+
+    # The netlist column says "schematic" whenever any cell of a bench has no
+    # layout, so read from each run's cells which drawn cells were extracted.
+    bench = row["figure"].split(".")[0]
     labels = set()
-    for netlist in netlists:
-        if netlist == "schematic":
-            labels.add("schematic")
-        elif netlist in ("layout", "configured"):
-            labels.add(("extracted " + ", ".join(drawn)) if drawn else "layout")
-        else:
+    for where, _, _, netlist in entries:
+        if netlist not in ("schematic", "layout", "configured"):
             raise TableError(f"row {row['name']}: unknown netlist {netlist!r}")
+        for folder in run_folders(runs, bench, parse_where(where, corners)):
+            cells = extracted_in(folder, drawn)
+            if netlist != "schematic" and not cells:
+                raise TableError(f"row {row['name']}: netlist {netlist} but no extracted cell in {folder}")
+            labels.add("extracted " + ", ".join(cells) if cells else "schematic")
     if len(labels) != 1:
-        raise TableError(f"row {row['name']}: mixed netlists {sorted(labels)}")
+        raise TableError(f"row {row['name']}: runs on different netlists ({', '.join(sorted(labels))})")
     return labels.pop()
 
 
@@ -148,7 +178,7 @@ def number(value):
     return f"{value:.4g}".replace("-", "−")
 
 
-def summarize(row, entries, corners, drawn):
+def summarize(row, entries, corners, drawn, runs):
     """Min, typ, max, status and source of one row from its values."""
     name = row["name"]
     unit = row.get("unit", "")
@@ -189,11 +219,11 @@ def summarize(row, entries, corners, drawn):
     status = "met" if all(within(row, value) for value in values) else "missed"
     if row.get("stretch"):
         status += " (stretch)"
-    source = source_label(row, {netlist for *_, netlist in entries}, drawn)
+    source = source_label(row, entries, corners, drawn, runs)
     return low, typical, high, status, source
 
 
-def table(config_name, corners, rows, drawn, values, pending):
+def table(corners, rows, drawn, values, pending, runs):
     lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Status | Source |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
@@ -202,7 +232,7 @@ def table(config_name, corners, rows, drawn, values, pending):
                 raise TableError(f"row {name} has no value and is not pending in the pending list")
             cells = ["", "", "", "pending", "model" if row["figure"].startswith("model.") else ""]
         else:
-            low, typical, high, status, source = summarize(row, values[name], corners, drawn)
+            low, typical, high, status, source = summarize(row, values[name], corners, drawn, runs)
             cells = ["" if value is None else number(value) for value in (low, typical, high)] + [status, source]
         unit = UNITS.get(row.get("unit", ""), row.get("unit", ""))
         about = row.get("about", name).replace("|", r"\|")
@@ -242,6 +272,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a signoff run")
     parser.add_argument("--run", required=True, help="the run that made the values, as the marker names it")
+    parser.add_argument("--runs", help="folder of the run folders (default: the folder of the values file)")
     parser.add_argument("--config", default="signoff/apu_gmc_ladder.toml")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
@@ -252,9 +283,10 @@ def main(argv=None):
         config_name, corners, rows, drawn = read_config(args.config)
         pending = read_pending(args.pending, config_name, rows)
         values = read_values(args.values)
-        lines = table(config_name, corners, rows, drawn, values, pending)
-        opening = f"{OPENING} from {shown_path(args.values)}, {args.run}; do not edit -->"
-        replace_between(args.datasheet, opening, ["", *lines, ""])
+        lines = table(corners, rows, drawn, values, pending, args.runs or os.path.dirname(args.values))
+        made = f"from {shown_path(args.values)}, {args.run}"
+        opening = f"{OPENING} {made}; do not edit -->"
+        replace_between(args.datasheet, opening, ["", f"Table generated by doc/datasheet_tables.py {made}.", "", *lines, ""])
     except TableError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

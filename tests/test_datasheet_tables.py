@@ -23,10 +23,16 @@ GOOD = [
     "thd_mismatch,tt sample 3,-66.1,dB,configured",
     "supply_current,tt,72.2,uA,configured",
     "offset_sigma,\"tt, sigma of 4 samples\",8.894,mV,configured",
-    "buffer_slew,tt,1.119,V/us,configured",
-    "buffer_slew,ss_cold,1.043,V/us,configured",
-    "buffer_slew,ff_hot,1.204,V/us,configured",
+    "buffer_slew,tt,1.119,V/us,schematic",
+    "buffer_slew,ss_cold,1.043,V/us,schematic",
+    "buffer_slew,ff_hot,1.204,V/us,schematic",
 ]
+
+
+BENCHES = {"cutoff": "ac", "thd_mismatch": "tone", "supply_current": "supply", "offset_sigma": "offset",
+           "buffer_slew": "bufslew"}
+EXTRACTED = "* The cells of bench {bench}\n* gmc_int2, extracted by Magic\n.subckt gmc_int2 v2p v2n\n.ends\n* gmc_gm\n"
+PLAIN = "* The cells of bench {bench}\n* gmc_bias\n.subckt gmc_bias iref\n.ends\n* gmc_buf\n"
 
 
 def write_values(folder, lines, header=HEADER):
@@ -35,9 +41,21 @@ def write_values(folder, lines, header=HEADER):
     return path
 
 
-def generate(tmp_path, lines, header=HEADER, pending=PENDING):
+def write_runs(folder, plain=("bufslew",)):
+    """Run folders with the cells each bench was given, gmc_int2 extracted except in the plain benches."""
+    places = {"offset": [f"tt_sample_{number}" for number in range(1, 5)],
+              "tone": [f"tt_sample_{number}" for number in range(1, 4)], "supply": ["tt"]}
+    for bench in BENCHES.values():
+        for place in places.get(bench, ["tt", "ss_cold", "ff_hot"]):
+            run = folder / bench / place
+            run.mkdir(parents=True, exist_ok=True)
+            (run / "cells.spice").write_text((PLAIN if bench in plain else EXTRACTED).format(bench=bench))
+
+
+def generate(tmp_path, lines, header=HEADER, pending=PENDING, plain=("bufslew",)):
     """Exit status and the table rows by name after one run on these values."""
     values = write_values(tmp_path, lines, header)
+    write_runs(tmp_path, plain)
     sheet = tmp_path / "datasheet.md"
     shutil.copy(os.path.join(CASES, "datasheet.md"), sheet)
     code = datasheet_tables.main([str(values), "--run", "`.ci/run` of commit abc1234", "--config", CONFIG,
@@ -94,14 +112,50 @@ def test_missed_limit(tmp_path):
     assert rows["cutoff"][6] == "missed"
 
 
-@pytest.mark.parametrize("netlist, label", [("configured", "extracted gmc_int2"), ("layout", "extracted gmc_int2"),
-                                            ("schematic", "schematic")])
-def test_source_from_netlist(tmp_path, netlist, label):
-    lines = [line.replace("configured", netlist) for line in GOOD]
-    code, rows, _ = generate(tmp_path, lines)
+@pytest.mark.parametrize("netlist", ["schematic", "configured", "layout"])
+def test_source_from_run_cells(tmp_path, netlist):
+    lines = [line.replace("configured", netlist) for line in GOOD if not line.startswith("buffer_slew")]
+    code, rows, _ = generate(tmp_path, lines + [line.replace("configured", "schematic") for line in GOOD[-3:]])
     assert code == 0
-    assert rows["cutoff"][7] == label
-    assert rows["supply_current"][7] == label
+    assert rows["cutoff"][7] == "extracted gmc_int2"
+    assert rows["offset_sigma"][7] == "extracted gmc_int2"
+    assert rows["buffer_slew"][7] == "schematic"
+
+
+def test_source_schematic_for_every_bench(tmp_path):
+    lines = [line.replace("configured", "schematic") for line in GOOD]
+    code, rows, _ = generate(tmp_path, lines, plain=tuple(BENCHES.values()))
+    assert code == 0
+    assert {rows[name][7] for name in BENCHES} == {"schematic"}
+
+
+def test_mixed_netlists_fail(tmp_path, capsys):
+    values = write_values(tmp_path, [line.replace("configured", "schematic") for line in GOOD])
+    write_runs(tmp_path)
+    (tmp_path / "ac" / "ff_hot" / "cells.spice").write_text(PLAIN.format(bench="ac"))
+    sheet = tmp_path / "datasheet.md"
+    shutil.copy(os.path.join(CASES, "datasheet.md"), sheet)
+    code = datasheet_tables.main([str(values), "--run", "x", "--config", CONFIG, "--pending", PENDING,
+                                  "--datasheet", str(sheet)])
+    assert code == 1
+    assert "different netlists" in capsys.readouterr().err
+
+
+def test_layout_netlist_without_extraction_fails(tmp_path, capsys):
+    code, _, _ = generate(tmp_path, [line.replace("buffer_slew,tt,1.119,V/us,schematic", "buffer_slew,tt,1.119,V/us,layout")
+                                     for line in GOOD])
+    assert code == 1
+    assert "no extracted cell" in capsys.readouterr().err
+
+
+def test_missing_run_folder_fails(tmp_path, capsys):
+    values = write_values(tmp_path, GOOD)
+    sheet = tmp_path / "datasheet.md"
+    shutil.copy(os.path.join(CASES, "datasheet.md"), sheet)
+    code = datasheet_tables.main([str(values), "--run", "x", "--config", CONFIG, "--pending", PENDING,
+                                  "--datasheet", str(sheet)])
+    assert code == 1
+    assert "no run folder of bench ac at tt" in capsys.readouterr().err
 
 
 def test_model_row_source(tmp_path):
@@ -124,6 +178,7 @@ def test_marker_names_values_and_run(tmp_path):
     opening = [line for line in text.splitlines() if line.startswith("<!-- tables generated")]
     assert len(opening) == 1
     assert "values.csv" in opening[0] and "`.ci/run` of commit abc1234" in opening[0]
+    assert "\nTable generated by doc/datasheet_tables.py from " in text
     assert text.startswith("# Filter\n")
     assert text.rstrip().endswith("Text after the table.")
     assert text.count("<!-- end of generated tables -->") == 1
@@ -194,6 +249,7 @@ def test_pending_row_needs_its_entry(tmp_path, capsys):
 
 def test_datasheet_without_markers(tmp_path, capsys):
     values = write_values(tmp_path, GOOD)
+    write_runs(tmp_path)
     sheet = tmp_path / "datasheet.md"
     sheet.write_text("# Filter\n\nNo table here.\n")
     code = datasheet_tables.main([str(values), "--run", "x", "--config", CONFIG, "--pending", PENDING,

@@ -91,6 +91,7 @@ This runs the tests, pytest for the project's own scripts, then `signoff run` on
 | `make cmgain` | common-mode gain of gmc_gm connected as a termination cell at every corner |
 | `make crossings JOBS=4` | ac, tone, cmfb, gmloop, startup and bufloop at the 16 crossing points and the +7 % passive point (crossings/crossings.toml), outside CI; `RESUME=1` reuses the runs that finished |
 | `make overload` | overload recovery at tt, ss_cold and ff_hot, outside CI |
+| `make datasheet RUN='...'` | the datasheet's table and plots from the last whole run, RUN naming that run |
 
 ## Folders
 
@@ -102,11 +103,12 @@ This runs the tests, pytest for the project's own scripts, then `signoff run` on
 | crossings/ | the crossing configuration and its runner |
 | signoff/ | the configurations, the copied locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for the planted test bugs |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet and its scripts and plots, design review, design notes and the layout picture |
 | build/ | everything generated (GDS, extraction, runs), never committed |
 
 ## Documents
 
+- doc/datasheet.md: the user's datasheet, with the electrical characteristics, the ADC interface, overload, the trim procedure and the plots.
 - doc/design_review.rst: the review of the plan, with the test or run for each case.
 - doc/design_notes.md: failures met during the design, with their causes and fixes, and the records of the runs outside CI.
 - doc/gmc_int2_layout.png: the drawn gmc_int2.
