@@ -164,4 +164,4 @@ After a whole run (`signoff run signoff/apu_gmc_ladder.toml`, or `make check`), 
 
     make datasheet RUN='`.ci/run` of commit abc1234'
 
-RUN names the run in the table's marker line and in each plot's title. MODEL_RECORDS points to the model's records (default build/model_records).
+RUN names the run in the table's header line and in each plot's title. SPEC_RUNS points to the run's spec folder (default build/signoff/apu_gmc_ladder/spec, which holds values.csv and a folder for each bench and corner), and MODEL_RECORDS to the model's records (default build/model_records). A plot whose data does not exist is skipped with a note.
