@@ -69,14 +69,17 @@ overload: setup layout
 model-records: setup layout
 	for corner in tt ss_cold ff_hot; do \
 		PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) model --corner $$corner --samples 0 --out build/model/$$corner || exit 1; \
-		$(PYTHON) model/records.py build/model/$$corner/spec/model/$$corner/model.params --out build/model_records/$$corner || exit 1; \
+		run=build/model/$$corner/spec/model/$$corner; \
+		overload=$$(sed -n 's/^model_overload_mv = //p' $$run/command.log); \
+		test -n "$$overload" || { echo "error: no model_overload_mv in $$run/command.log"; exit 1; }; \
+		$(PYTHON) model/records.py $$run/model.params --out build/model_records/$$corner --max-amplitude $$(echo "$$overload" | awk '{print $$1/1000}') || exit 1; \
 	done
 
 # datasheet tables and plots from the last whole run and the model's records, e.g.
 # make datasheet RUN='`.ci/run` of commit abc1234'
 # A plot whose input file does not exist is skipped with a note.
 RUN ?=
-MODEL_RECORDS ?= build/model_records/tt
+MODEL_RECORDS ?= build/model_records
 SPEC_RUNS ?= build/signoff/apu_gmc_ladder/spec
 RESPONSES := $(foreach corner,tt ss_cold ff_hot,$(if $(wildcard $(SPEC_RUNS)/ac/$(corner)/ac_response.txt),--response $(corner)=$(SPEC_RUNS)/ac/$(corner)/ac_response.txt))
 datasheet: setup
@@ -85,8 +88,8 @@ datasheet: setup
 	$(PYTHON) doc/plots.py --run '$(RUN)' --out doc $(RESPONSES) \
 		$(addprefix --noise ,$(wildcard $(SPEC_RUNS)/noise/tt/noise_density.txt)) \
 		$(addprefix --adc ,$(wildcard $(SPEC_RUNS)/adcthd/tt/adc_5k.txt)) \
-		$(addprefix --model-thd ,$(wildcard $(MODEL_RECORDS)/thd_vs_amplitude.csv)) \
-		$(addprefix --model-noise ,$(wildcard $(MODEL_RECORDS)/noise_density.csv))
+		$(foreach corner,tt ss_cold ff_hot,$(if $(wildcard $(MODEL_RECORDS)/$(corner)/thd_vs_amplitude.csv),--model-thd $(corner)=$(MODEL_RECORDS)/$(corner)/thd_vs_amplitude.csv)) \
+		$(addprefix --model-noise ,$(wildcard $(MODEL_RECORDS)/tt/noise_density.csv))
 
 # pytest on the project's own scripts
 test: setup

@@ -32,7 +32,7 @@ xr8 r7 0 0 rppd w=0.5u l=148u
 op
 let r_kohm = v(rtop)/1u/1e3
 set r_kohm = $&r_kohm
-dc vdiff -0.6 0.6 0.01
+dc vdiff -1 1 0.01
 let idiff = i(voutp) - i(voutn)
 wrdata gm_dc.txt idiff
 let gm = deriv(idiff)

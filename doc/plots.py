@@ -18,7 +18,7 @@ from thd import RecordError  # noqa: E402
 
 # columns of the model's records
 THD_COLUMNS = ("amplitude_v", "thd_db")
-NOISE_COLUMNS = ("frequency_hz", "density_v_per_rthz")
+NOISE_COLUMNS = ("frequency_hz", "total_v_per_rthz")
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SIZE = (6, 4)
@@ -157,13 +157,18 @@ def plot_adc(path, run, out):
     save(figure, os.path.join(out, "adc_spectrum.png"))
 
 
-def plot_model_thd(path, run, out):
-    data = read_csv(path, THD_COLUMNS)
+def plot_model_thd(files, run, out):
+    corners = [corner for corner, _ in files]
+    if len(set(corners)) != len(corners):
+        raise PlotError(f"a corner is given twice: {', '.join(corners)}")
+    curves = [(corner, read_csv(path, THD_COLUMNS)) for corner, path in files]
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(data[:, 0] * 1e3, data[:, 1], marker="o")
+    for corner, data in curves:
+        axes.plot(data[:, 0] * 1e3, data[:, 1], marker="o", label=corner)
+    axes.legend(fontsize=8)
     axes.set_xlabel("Input amplitude (mV peak differential)")
     axes.set_ylabel("THD (dB)")
-    titled(axes, "THD against input amplitude, model", run)
+    titled(axes, "THD of the 5 kHz tone against input amplitude, model", run)
     save(figure, os.path.join(out, "model_thd.png"))
 
 
@@ -173,7 +178,7 @@ def plot_model_noise(path, run, out):
     axes.loglog(data[:, 0], data[:, 1] * 1e9)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Output noise (nV/√Hz)")
-    titled(axes, "Differential output noise density, model", run)
+    titled(axes, "Differential output noise density at tt, model", run)
     save(figure, os.path.join(out, "model_noise.png"))
 
 
@@ -192,7 +197,8 @@ def main(argv=None):
                         help="CORNER=FILE, an ac_response.txt of the ac bench; once a corner")
     parser.add_argument("--noise", help="noise_density.txt of the noise bench at tt")
     parser.add_argument("--adc", help="adc_5k.txt of the adcthd bench at tt")
-    parser.add_argument("--model-thd", help="thd_vs_amplitude.csv of the model")
+    parser.add_argument("--model-thd", type=corner_file, action="append", default=[],
+                        help="CORNER=FILE, a thd_vs_amplitude.csv of the model; once a corner")
     parser.add_argument("--model-noise", help="noise_density.csv of the model")
     args = parser.parse_args(argv)
 

@@ -100,6 +100,16 @@ def transconductance(vd, idiff, span=FIT_SPAN):
     return gm, g3
 
 
+def overload_voltage(vd, idiff, fraction=0.9):
+    """Smallest input of either sign at which the incremental Gm has fallen to a fraction of its value at rest."""
+    slope = np.gradient(idiff, vd)
+    rest = np.interp(0.0, vd, slope)
+    low = np.abs(vd[slope < fraction * rest])
+    if low.size == 0:
+        raise BenchError(f"the transconductance stays above {fraction:g} of its rest value over the sweep")
+    return float(np.min(low))
+
+
 def load_admittance(frequency, current_p, current_n, target=CAP_FREQUENCY, drive=1.0):
     """Conductance and capacitance that a driven pin pair presents, (i_p - i_n) against the differential drive."""
     admittance = -(current_p - current_n) / drive
@@ -333,8 +343,13 @@ def main(argv=None):
             handle.write(f"# written by model/bench.py at corner {os.environ.get('SIGNOFF_CORNER', 'unknown')}, trim code {code}\n")
             for name, value in parameters.items():
                 handle.write(f"{name} = {value:.9g}\n")
-        figures = ladder.main_figures(ladder.read_parameters(path))
+        parameters_read = ladder.read_parameters(path)
+        figures = ladder.main_figures(parameters_read)
         cutoff_model = figures["cutoff_hz"]
+        # input overload: a cell's cut-off over the highest node gain
+        frequency = np.logspace(2, 6, 801)
+        node_peak = float(np.max(np.abs(ladder.node_responses(parameters_read, frequency))))
+        print(f"model_overload_mv = {overload_voltage(vd, idiff) / node_peak * 1e3:.4g}")
         print(f"model_gm_us = {gm * 1e6:.6g}")
         print(f"model_cutoff_khz = {cutoff_model / 1e3:.5g}")
         print(f"model_noise_uvrms = {figures['noise_rms_v'] * 1e6:.4g}")

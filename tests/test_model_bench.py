@@ -112,3 +112,15 @@ def test_read_table(tmp_path):
         bench.read_table(str(garbled), 1, True)
     with pytest.raises(bench.BenchError):
         bench.read_table(str(good), 2, True)
+
+
+def test_overload_voltage_in_both_signs():
+    vd = np.arange(-1, 1.0001, 0.01)
+    for edge in (0.6, 0.8):
+        current = 3.3e-6 * np.clip(vd, -edge, edge)
+        assert bench.overload_voltage(vd, current) == pytest.approx(edge, abs=0.011)
+    asymmetric = 3.3e-6 * np.clip(vd, -0.5, 0.8)
+    assert bench.overload_voltage(vd, asymmetric) == pytest.approx(0.5, abs=0.011)
+    assert bench.overload_voltage(vd, 3.3e-6 * np.clip(vd, -0.8, 0.5)) == pytest.approx(0.5, abs=0.011)
+    with pytest.raises(bench.BenchError):
+        bench.overload_voltage(vd, 3.3e-6 * vd)

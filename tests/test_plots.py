@@ -95,8 +95,8 @@ def test_all_plots(tmp_path):
         arguments += ["--response", f"{corner}=" + write_response(records / f"ac_{corner}.txt", cutoff=cutoff)]
     arguments += ["--noise", write_noise(records / "noise_density.txt")]
     arguments += ["--adc", write_adc(records / "adc_5k.txt", third=0.001)]
-    arguments += ["--model-thd", write_csv(records / "thd_vs_amplitude.csv", plots.THD_COLUMNS,
-                                           [(0.1, -110.0), (0.2, -98.0), (0.4, -86.0), (0.6, -78.5)])]
+    arguments += ["--model-thd", "tt=" + write_csv(records / "thd_vs_amplitude.csv", plots.THD_COLUMNS,
+                                                   [(0.1, -110.0), (0.2, -98.0), (0.4, -86.0), (0.6, -78.5)])]
     arguments += ["--model-noise", write_csv(records / "noise_density.csv", plots.NOISE_COLUMNS,
                                              [(100, 1.2e-6), (1e3, 7e-7), (1e4, 6e-7), (5e4, 4e-7)])]
     assert plots.main(arguments) == 0
@@ -112,7 +112,8 @@ def test_option_not_given_skips(tmp_path, capsys):
 
 @pytest.mark.parametrize("option", ["--noise", "--adc", "--model-thd", "--model-noise"])
 def test_missing_file_fails(tmp_path, option, capsys):
-    assert plots.main(["--run", RUN, "--out", str(tmp_path), option, str(tmp_path / "absent")]) == 1
+    given = ("tt=" if option == "--model-thd" else "") + str(tmp_path / "absent")
+    assert plots.main(["--run", RUN, "--out", str(tmp_path), option, given]) == 1
     assert "absent" in capsys.readouterr().err
 
 
@@ -152,7 +153,7 @@ def test_garbled_adc_record_fails(tmp_path, capsys):
 
 def test_model_csv_missing_column_fails(tmp_path, capsys):
     path = write_csv(tmp_path / "thd.csv", ("amplitude_v", "thd"), [(0.1, -100.0), (0.4, -86.0)])
-    assert plots.main(["--run", RUN, "--out", str(tmp_path), "--model-thd", path]) == 1
+    assert plots.main(["--run", RUN, "--out", str(tmp_path), "--model-thd", f"tt={path}"]) == 1
     assert "thd_db" in capsys.readouterr().err
 
 

@@ -91,6 +91,8 @@ This runs the tests, pytest for the project's own scripts, then `signoff run` on
 | `make cmgain` | common-mode gain of gmc_gm connected as a termination cell at every corner |
 | `make crossings JOBS=4` | ac, tone, cmfb, gmloop, startup and bufloop at the 16 crossing points and the +7 % passive point (crossings/crossings.toml), outside CI; `RESUME=1` reuses the runs that finished |
 | `make overload` | overload recovery at tt, ss_cold and ff_hot, outside CI |
+| `make trimcodes` | cutoff of every trim code at tt, for the datasheet |
+| `make model-records` | the model bench at every corner, then the model's 2^16-sample spectrum, THD against amplitude up to its overload point and output noise density (build/model_records) |
 | `make datasheet RUN='...'` | the datasheet's table and plots from the last whole run, RUN naming that run |
 
 ## Folders
@@ -100,6 +102,7 @@ This runs the tests, pytest for the project's own scripts, then `signoff run` on
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | one deck a bench, the loop and record scripts, and the shared includes (ladder fixture, trim search, common-mode check) |
 | layout/ | the klayout.db script that draws gmc_int2, and its picture script |
+| model/ | the Python model of the ladder, its command bench with the block decks, and the long-record script |
 | crossings/ | the crossing configuration and its runner |
 | signoff/ | the configurations, the copied locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for the planted test bugs |

@@ -129,18 +129,20 @@ In the ac bench at tt (`signoff sim signoff/apu_gmc_ladder.toml ac --corner tt`,
 
 ### Cutoff of every trim code at tt
 
-Not yet measured. This table will hold the cutoff of each code at tt, with gmc_int2 extracted, once that run exists.
+The trimcodes bench (`make trimcodes`, tt, gmc_int2 extracted) steps the code from 0 to 7 and measures the −3 dB point of each.
 
 | Code | trim2 trim1 trim0 | Cutoff (kHz) |
 |---|---|---|
-| 0 | 0 0 0 | not yet measured |
-| 1 | 0 0 1 | not yet measured |
-| 2 | 0 1 0 | not yet measured |
-| 3 | 0 1 1 | not yet measured |
-| 4 | 1 0 0 | not yet measured |
-| 5 | 1 0 1 | not yet measured |
-| 6 | 1 1 0 | not yet measured |
-| 7 | 1 1 1 | not yet measured |
+| 0 | 0 0 0 | 62.68 |
+| 1 | 0 0 1 | 57.78 |
+| 2 | 0 1 0 | 53.66 |
+| 3 | 0 1 1 | 50.07 |
+| 4 | 1 0 0 | 46.94 |
+| 5 | 1 0 1 | 44.15 |
+| 6 | 1 1 0 | 41.69 |
+| 7 | 1 1 1 | 39.48 |
+
+Each step lowers the cutoff by 5.6 % to 8.5 %, largest at the low codes, so the nearer of two bracketing codes is at most about 4 % from 50 kHz at 27 °C.
 
 ## Plots
 

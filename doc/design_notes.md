@@ -273,3 +273,39 @@ The figures below come from `make overload JOBS=2` on the present circuit (buffe
 | inp at 0 V, inn at 2.4 V | 8.31 | 277.1 | 7.54 | 309.7 | 9.16 | 248.2 |
 
 The slowest recovery is 9.2 µs, at ff_hot after the differential overload. The trim codes were 3, 0 and 7. The circuit before the buffer gave nearly the same figures (slowest 9.15 µs at ff_hot).
+
+## The ladder model and its parameters
+
+The model (model/ladder.py) solves the three node equations of the ladder with every cell's Gm, output conductance, internal pole, cubic term and input-referred noise, and the buffer's gain, pole and noise. Its command bench (model/bench.py, bench model) takes every parameter at the corner of the run from block decks that it runs itself through the sign-off header and netlist:
+
+| Parameter | Deck | How it is read |
+|---|---|---|
+| Gm and the cubic term | benches/gm.sp, DC sweep of ±1 V | odd fit Gm·v + g3·v³ + g5·v⁵ over ±0.4 V |
+| cell cut-off | the same sweep | smallest input at which the incremental Gm falls below 0.9 of its rest value |
+| internal pole | model/decks/blocks.sp, ac | slope of Im(Gm/Y21) against frequency from 100 kHz to 2 MHz |
+| output conductance, input and output capacitance | the same ac | the differential admittance of the driven pins at 50 kHz |
+| CMFB sense pins, trim bank at every code, buffer input | the same ac | capacitance of the driven pins at 50 kHz |
+| buffer gain and pole | the same ac, 2 pF a side | gain at 1 kHz and its −3 dB point |
+| cell and buffer noise | the same deck, .noise | white level and 1/f corner fitted to the input-referred density from 100 Hz to 50 kHz |
+| node capacitors | cells/gmc_int1.spice, cells/gmc_int3.spice and the extracted gmc_int2 | each cap_cmim size driven alone at 50 kHz at the corner, extracted capacitors as written |
+
+Each node's capacitance is the sum of its capacitors, as the differential current sees them, and the pins of every block on it at the trim code that the whole-filter ac run of the same bench found. The CMFB compensation capacitors of gmc_int2 are left out of the extracted sum, because the CMFB block deck already holds them. The input overload of the model is the cell cut-off over the highest gain from the input to any node between 100 Hz and 1 MHz.
+
+Two steps failed first. The DC sweep inside the block deck stopped with a time step too small at the first point, even at 0 V, although the ac analysis of the same deck found its operating point; the sweep now runs in the gm bench's own deck, which finds its operating point with `op` first, so the model's Gm is the gm row's Gm. The noise fit first gave a negative white level, because the 1/f end of the density swamps a plain least-squares fit; each point is now weighted by its own level.
+
+The model bench at each corner on the present circuit (`signoff sim signoff/apu_gmc_ladder.toml model --corner CORNER`, gmc_int2 extracted) gave:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim code | 3 | 0 | 7 |
+| transistors' cutoff (kHz) | 50.074 | 52.090 | 48.409 |
+| model cutoff (kHz) | 50.823 | 53.053 | 49.000 |
+| cutoff_error_pct | 1.50 | 1.85 | 1.22 |
+| model Gm (µS) | 3.3165 | 3.0449 | 3.6431 |
+| node capacitances C1, C2, C3 (pF) | 10.574, 21.195, 10.568 | 9.284, 18.581, 9.277 | 12.077, 24.234, 12.071 |
+| model noise, 100 Hz to 50 kHz (µVrms) | 131.1 | 130.5 | 126.7 |
+| model THD at 400 mV, 5 kHz (dB) | −104.0 | −108.5 | −99.1 |
+
+The model's cutoff is 1.2 % to 1.9 % above the transistors' at every corner, so about 3 % of the node capacitance, or an equivalent Q effect, is still missing from it; the cause was not isolated. Its noise is within 3 % of the noise bench. Its THD is 12 dB to 14 dB below the transistors' at every corner, because only the cells' cubic term is in it, and the distortion of the CMFB amplifiers and the buffer is not. The model_thd row (at most −55 dB) is met by a wide margin all the same.
+
+With the shorted-segment patch at tt the gm bench gave Gm·R/2 = 1.1415 against 0.9989, and the model's Gm moved from 3.3165 µS to 3.7902 µS. Both ratios are 1.1428, which is 8/7. The model's cutoff then lies 11.4 % above the transistors', because the drawn gmc_int2 keeps its full R while the model takes all eight cells from the patched schematic.
