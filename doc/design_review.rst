@@ -95,8 +95,8 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
    * - AR1
      - The shorted-segment fault, aimed at the cutoff, is absorbed by the trim search and fails no row once gmc_int2 is extracted.
      - serious
-     - Aim it at the gm block bench, made a row of the project's own.
-     - not built yet (listed in signoff/pending).
+     - Aim it at the gm block bench, made a row of the project's own (gm_ratio, Gm·R/2 within 1 % of one at every corner).
+     - the faults check (fault shorted_segment fails spec:gm_ratio); on the patch at tt Gm·R/2 was 1.1415 and the model's Gm moved from 3.3165 to 3.7902 µS, both by 8/7 (design notes).
    * - AR2
      - The loop probes named nets and instances inside gmc_int2, which the flat extraction does not keep.
      - serious
@@ -105,5 +105,5 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
    * - AR3
      - The overload margin was overstated. At full scale the feedback device of a cell fed by V1 cuts off 2.1 dB above full scale at tt and 1.3 dB at ff_hot.
      - moderate
-     - The overload run adds 0.5 V peak near 50 kHz to 0.8 V peak at 45 kHz and the rail cases.
-     - ``make overload``: every node and the buffer's outputs back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the present circuit (design notes).
+     - The overload run adds 0.5 V peak near 50 kHz to 0.8 V peak at 45 kHz and the rail cases. The model bench gives the overload point at each corner from the cell's own DC sweep, and the datasheet gives the margin.
+     - ``make overload``: every node and the buffer's outputs back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the present circuit (design notes); ``make model-records`` for the overload point and THD up to it.

@@ -67,7 +67,9 @@ def write_spectrum(folder, parameters, args):
 
 
 def write_thd_sweep(folder, parameters, args):
-    amplitudes = np.arange(args.min_amplitude, args.max_amplitude + args.amplitude_step / 2, args.amplitude_step)
+    # step up to the maximum, and end exactly on it
+    amplitudes = np.arange(args.min_amplitude, args.max_amplitude - args.amplitude_step / 100, args.amplitude_step)
+    amplitudes = np.append(amplitudes, args.max_amplitude)
     samples = round(args.thd_periods * args.sample_rate / args.tone)
     rows = []
     for amplitude in amplitudes:

@@ -87,7 +87,15 @@ The reset reference is kept apart from the vcm pin, so that the reset charge nev
 
 ## Overload
 
-The feedback device of each cell fed by V1 carries its largest signal current near cutoff. The design review (case AR3) puts its cut-off at about 2.1 dB above full scale at tt and 1.3 dB at ff_hot. At ss_cold the architecture (section Linearity) gives a full-scale swing of ±72 % of the feedback current, which is about 2.9 dB of margin. These figures were worked from the first circuit's currents, not from a run of the present circuit.
+The cells fed by V1 carry the largest signal near the cutoff, where V1 peaks at about 1.6 times the input. Each cell works linearly until the feedback device on one side runs out of current, and its Gm then falls within a few tens of millivolts. The model bench finds that cut-off in the gm cell's own DC sweep and divides it by the highest gain from the input to any node, which gives the input level at which the first cell cuts off.
+
+| Corner | Overload point (mV peak differential) | Margin above the 400 mV full scale (dB) | Model THD at the overload point (dB) |
+|---|---|---|---|
+| tt | 528 | 2.4 | −99.2 |
+| ss_cold | 567 | 3.0 | −102.4 |
+| ff_hot | 477 | 1.5 | −96.0 |
+
+These come from the model, with its parameters from the block benches at each corner (`make model-records`). Below the overload point the model's THD rises by about 12 dB for every doubling of the input, as a cubic term gives. Note that the model holds only the cells' cubic term, so its THD is 12 dB to 14 dB better than the transistors' at full scale (Electrical characteristics), and the curves give the trend, not the level.
 
 Beyond that margin the filter distorts but recovers. The table gives the time after the overload is released until every node common mode (V1, V2, V3) and both buffer outputs are back within 20 mV of vcm. Each case is held for about 200 µs and released to vcm through the 10 kΩ source resistors. The figures come from `make overload` on gmc_int2 extracted, recorded in the design notes (section Overload recovery), with trim codes 3, 0 and 7.
 

@@ -309,3 +309,5 @@ The model bench at each corner on the present circuit (`signoff sim signoff/apu_
 The model's cutoff is 1.2 % to 1.9 % above the transistors' at every corner, so about 3 % of the node capacitance, or an equivalent Q effect, is still missing from it; the cause was not isolated. Its noise is within 3 % of the noise bench. Its THD is 12 dB to 14 dB below the transistors' at every corner, because only the cells' cubic term is in it, and the distortion of the CMFB amplifiers and the buffer is not. The model_thd row (at most −55 dB) is met by a wide margin all the same.
 
 With the shorted-segment patch at tt the gm bench gave Gm·R/2 = 1.1415 against 0.9989, and the model's Gm moved from 3.3165 µS to 3.7902 µS. Both ratios are 1.1428, which is 8/7. The model's cutoff then lies 11.4 % above the transistors', because the drawn gmc_int2 keeps its full R while the model takes all eight cells from the patched schematic.
+
+`make model-records` on the same parameters gave an SFDR of a 2^16-sample record of the 400 mV tone (821 cycles at 400 kS/s, 5011 Hz) of 104.0 dB at tt, 108.5 dB at ss_cold and 99.1 dB at ff_hot, set by the third harmonic because the model's record holds no noise. Its overload point was 528, 567 and 477 mV peak, 2.4, 3.0 and 1.5 dB above full scale, where the model's THD of the 5 kHz tone was −99.2, −102.4 and −96.0 dB. The first THD sweep stepped past the overload point by up to one 50 mV step; the sweep now ends on it.
