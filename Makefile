@@ -79,6 +79,7 @@ model-records: setup layout
 # make datasheet RUN='`.ci/run` of commit abc1234'
 # A plot whose input file does not exist is skipped with a note.
 RUN ?=
+MODEL_RUN ?= `make model-records`
 MODEL_RECORDS ?= build/model_records
 SPEC_RUNS ?= build/signoff/apu_gmc_ladder/spec
 RESPONSES := $(foreach corner,tt ss_cold ff_hot,$(if $(wildcard $(SPEC_RUNS)/ac/$(corner)/ac_response.txt),--response $(corner)=$(SPEC_RUNS)/ac/$(corner)/ac_response.txt))
@@ -87,7 +88,8 @@ datasheet: setup
 	$(PYTHON) doc/datasheet_tables.py $(SPEC_RUNS)/values.csv --run '$(RUN)'
 	$(PYTHON) doc/plots.py --run '$(RUN)' --out doc $(RESPONSES) \
 		$(addprefix --noise ,$(wildcard $(SPEC_RUNS)/noise/tt/noise_density.txt)) \
-		$(addprefix --adc ,$(wildcard $(SPEC_RUNS)/adcthd/tt/adc_5k.txt)) \
+		$(addprefix --adc ,$(wildcard $(SPEC_RUNS)/adcthd/tt/adc_5k.txt))
+	$(PYTHON) doc/plots.py --run '$(MODEL_RUN)' --out doc \
 		$(foreach corner,tt ss_cold ff_hot,$(if $(wildcard $(MODEL_RECORDS)/$(corner)/thd_vs_amplitude.csv),--model-thd $(corner)=$(MODEL_RECORDS)/$(corner)/thd_vs_amplitude.csv)) \
 		$(addprefix --model-noise ,$(wildcard $(MODEL_RECORDS)/tt/noise_density.csv))
 

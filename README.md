@@ -40,7 +40,7 @@ The rows hold for an ADC with 2 pF a side that samples at up to 400 kS/s, tracks
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` of commit 1154cf8 in a fresh clone. gmc_int2 is simulated from its extraction (capacitance only) and every other block from its schematic. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 7 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
+Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` of commit 76c285c in a fresh clone. gmc_int2 is simulated from its extraction (capacitance only) and every other block from its schematic. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 7 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -63,12 +63,19 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | buffer_slew into the ADC switch and 2 pF (V/µs, project's own row) | ≥ 1 | 1.12 | 1.04 | 1.20 | met |
 | op_settle, settling from rest (µs, project's own row) | ≤ 100 | 66.9 | 60.3 | 73.0 | met |
 | offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | 8.89 | | | missed (listed) |
-| model_cutoff (%) | ≤ 3 | | | | not built (pending) |
-| model_thd (dB, stretch) | ≤ −55 | | | | not built |
+| gm_ratio, Gm·R/2 of one gmc_gm (project's own row) | 0.99 to 1.01 | 0.9989 | 0.9991 | 0.9987 | met |
+| model_cutoff, model against transistors (%) | ≤ 3 | 1.50 | 1.85 | 1.22 | met |
+| model_thd, 400 mV at 5 kHz, model (dB, stretch) | ≤ −55 | −104.0 | −108.5 | −99.1 | met |
 
-The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same `.ci/run`: zero DRC errors, an LVS match, and a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.3° at ff_hot (int_cmfb). Its planted layout fault is caught by LVS, and the planted one-cell input transconductor is caught by passband_gain. The gm block bench (`make gm`, run on the circuit before the capacitor and buffer changes, which do not touch gmc_gm) gives Gm·R/2 of 0.9989 at tt, 0.9991 at ss_cold and 0.9987 at ff_hot, with R of 602, 656 and 548 kΩ. The whole `.ci/run` took 829 s on 8 cores, with 709 s for the spec check and 70 s for the faults check.
+`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio (Gm·R/2 of 1.1415 at tt on the patch, against 0.9989, design notes). The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.3° at ff_hot (int_cmfb), and its planted layout fault caught by LVS. The whole `.ci/run` took 1067 s on 8 cores, with 898 s for the spec check and 97 s for the faults check.
+
+The model bench (bench model) takes the model's parameters from block benches at each corner and compares its cutoff with the transistors'. The datasheet (doc/datasheet.md) gives every figure with its run, the ADC conditions, the overload margin of each corner, the trim procedure with the cutoff of every code, and the main curves.
 
 The runs outside CI are recorded in doc/design_notes.md. `make crossings` ran ac, tone, cmfb, gmloop, bufloop and startup at all 16 crossing points, and ac at the +7 % passive point, on the present circuit, and every figure met its row (cutoff 48.41 to 52.09 kHz, at least 27.25 dB at 150 kHz, THD at worst −88.2 dB, margins at least 62.9°, start-up at most 34.1 µs). `make overload` brought every node and the buffer's outputs back within 20 mV of vcm at tt, ss_cold and ff_hot, slowest 9.2 µs.
+
+## Release state
+
+Both configurations ended SIGNOFF PASS in the `.ci/run` of commit 76c285c, with gmc_int2 drawn and extracted and all three planted faults caught. signoff/pending holds one stretch row that the filter misses, offset_sigma (8.89 mV sigma against 3 mV, design review DR9), which gates nothing. `signoff run --release` has not been run.
 
 ## Running it
 
