@@ -173,7 +173,7 @@ The spectrum of a 2^16-sample record of the 400 mV tone (821 cycles at 400 kS/s,
 
 ## Plots
 
-doc/plots.py draws each plot from the files of a run, and each plot's title names that run.
+doc/plots.py draws each curve from the files of a run, and each plot's title names that run. The layout picture is drawn from the GDS that `make layout` writes.
 
 | File | Shows | Source |
 |---|---|---|
@@ -182,6 +182,7 @@ doc/plots.py draws each plot from the files of a run, and each plot's title name
 | adc_spectrum.png | spectrum of the 80 held samples of the last whole 5 kHz period at tt, in dBc | adcthd bench, gmc_int2 extracted, the same run |
 | model_thd.png | THD of the 5 kHz tone against input amplitude up to the overload point of each corner | model, `make model-records` |
 | model_noise.png | output noise density at tt, 10 Hz to 1 MHz | model, `make model-records` |
+| gmc_int2_layout.png | the drawn gmc_int2 | layout/gmc_int2.py through layout/png.py, `make layout` |
 
 ![Response at the three corners](response.png)
 
@@ -192,6 +193,8 @@ doc/plots.py draws each plot from the files of a run, and each plot's title name
 ![THD against input amplitude, model](model_thd.png)
 
 ![Output noise density, model](model_noise.png)
+
+![The drawn gmc_int2](gmc_int2_layout.png)
 
 ## Regenerating this datasheet
 
