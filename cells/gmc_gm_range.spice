@@ -1,0 +1,98 @@
+* gmc_gm_range range-switched degenerated transconductor
+.subckt gmc_gm_range inp inn outp outn cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss
+
+* tails, 3.0 uA each in the 50 kHz range, 0.6 uA in the 10 kHz range
+xmta ta vbp vdd vdd sg13_hv_pmos w=3.6u l=20u ; always-on unit, 0.9 of the bias unit's W/L for 0.6 uA
+xmtra ta vbp_r vdd vdd sg13_hv_pmos w=3.6u l=20u m=4 ; range units, off at their gates, share the cascode
+xmtb tb vbp vdd vdd sg13_hv_pmos w=3.6u l=20u ; matches xmta
+xmtrb tb vbp_r vdd vdd sg13_hv_pmos w=3.6u l=20u m=4 ; matches xmtra
+
+* tail cascodes
+xmtca sa vbpc ta vdd sg13_hv_pmos w=18u l=1u ; the third order's density at 3 uA, keeps the termination cells' common-mode gain low
+xmtcb sb vbpc tb vdd sg13_hv_pmos w=18u l=1u ; matches xmtca
+
+* input pair, each in its own well tied to its source
+xmia da inp sa sa sg13_hv_pmos w=30u l=2u ; the third order's density at 1.0 uA, weak inversion for headroom
+xmib db inn sb sb sg13_hv_pmos w=30u l=2u ; matches xmia
+
+* input loads, 1.0 uA each in the 50 kHz range
+xmla da vbn vss vss sg13_hv_nmos w=1u l=33u ; always-on unit, 0.3 of the bias unit's W/L for 0.2 uA
+xmlra da vbn_r vss vss sg13_hv_nmos w=1u l=33u m=4 ; range units, off at their gates
+xmlb db vbn vss vss sg13_hv_nmos w=1u l=33u ; matches xmla
+xmlrb db vbn_r vss vss sg13_hv_nmos w=1u l=33u m=4 ; matches xmlra
+
+* feedback devices, 2.0 uA each at rest in the 50 kHz range
+xmfa fa da vss vss sg13_hv_nmos w=1.2u l=12u ; always-on unit, the third order's density at 0.4 uA
+xmfca sa vbnc fa vss sg13_hv_nmos w=1.2u l=1u ; gives xmfa the drain voltage of its mirror
+xmfra fra da vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; range units, 72 um2 in all keeps the loop crossover near 4 MHz
+xmfrca sa vbnc_r fra vss sg13_hv_nmos w=1.2u l=1u m=4 ; turns the range units off with their mirrors
+xmfb fb db vss vss sg13_hv_nmos w=1.2u l=12u ; matches xmfa
+xmfcb sb vbnc fb vss sg13_hv_nmos w=1.2u l=1u ; matches xmfca
+xmfrb frb db vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; matches xmfra
+xmfrcb sb vbnc_r frb vss sg13_hv_nmos w=1.2u l=1u m=4 ; matches xmfrca
+
+* degeneration, 40 segments of 50 kohm, the middle 32 shorted in the 50 kHz range
+xr1 sa r1 vss rppd w=0.5u l=98.3u ; 50 kohm, 400 kohm for the eight outer segments
+xr2 r1 r2 vss rppd w=0.5u l=98.3u
+xr3 r2 r3 vss rppd w=0.5u l=98.3u
+xr4 r3 r4 vss rppd w=0.5u l=98.3u
+xr5 r4 r5 vss rppd w=0.5u l=98.3u ; first of the 32 that the centre switch shorts
+xr6 r5 r6 vss rppd w=0.5u l=98.3u
+xr7 r6 r7 vss rppd w=0.5u l=98.3u
+xr8 r7 r8 vss rppd w=0.5u l=98.3u
+xr9 r8 r9 vss rppd w=0.5u l=98.3u
+xr10 r9 r10 vss rppd w=0.5u l=98.3u
+xr11 r10 r11 vss rppd w=0.5u l=98.3u
+xr12 r11 r12 vss rppd w=0.5u l=98.3u
+xr13 r12 r13 vss rppd w=0.5u l=98.3u
+xr14 r13 r14 vss rppd w=0.5u l=98.3u
+xr15 r14 r15 vss rppd w=0.5u l=98.3u
+xr16 r15 r16 vss rppd w=0.5u l=98.3u
+xr17 r16 r17 vss rppd w=0.5u l=98.3u
+xr18 r17 r18 vss rppd w=0.5u l=98.3u
+xr19 r18 r19 vss rppd w=0.5u l=98.3u
+xr20 r19 r20 vss rppd w=0.5u l=98.3u
+xr21 r20 r21 vss rppd w=0.5u l=98.3u
+xr22 r21 r22 vss rppd w=0.5u l=98.3u
+xr23 r22 r23 vss rppd w=0.5u l=98.3u
+xr24 r23 r24 vss rppd w=0.5u l=98.3u
+xr25 r24 r25 vss rppd w=0.5u l=98.3u
+xr26 r25 r26 vss rppd w=0.5u l=98.3u
+xr27 r26 r27 vss rppd w=0.5u l=98.3u
+xr28 r27 r28 vss rppd w=0.5u l=98.3u
+xr29 r28 r29 vss rppd w=0.5u l=98.3u
+xr30 r29 r30 vss rppd w=0.5u l=98.3u
+xr31 r30 r31 vss rppd w=0.5u l=98.3u
+xr32 r31 r32 vss rppd w=0.5u l=98.3u
+xr33 r32 r33 vss rppd w=0.5u l=98.3u
+xr34 r33 r34 vss rppd w=0.5u l=98.3u
+xr35 r34 r35 vss rppd w=0.5u l=98.3u
+xr36 r35 r36 vss rppd w=0.5u l=98.3u
+xr37 r36 r37 vss rppd w=0.5u l=98.3u
+xr38 r37 r38 vss rppd w=0.5u l=98.3u
+xr39 r38 r39 vss rppd w=0.5u l=98.3u
+xr40 r39 sb vss rppd w=0.5u l=98.3u
+
+* centre switch, on in the 50 kHz range
+xms r4 rs r36 vdd sg13_hv_pmos w=10u l=0.45u ; both ends sit at the string's midpoint, so the signal never moves its gate drive
+
+* output mirrors, 1:1 copies of the feedback devices
+xmma ma da vss vss sg13_hv_nmos w=1.2u l=12u ; exactly the shape of xmfa
+xmmca outp vbnc ma vss sg13_hv_nmos w=1.2u l=1u ; cascode, output resistance above 100 R
+xmmra mra da vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; exactly the shape of xmfra
+xmmrca outp vbnc_r mra vss sg13_hv_nmos w=1.2u l=1u m=4 ; switches with xmfrca, so the 1:1 ratio holds in both ranges
+xmmb mb db vss vss sg13_hv_nmos w=1.2u l=12u ; matches xmma
+xmmcb outn vbnc mb vss sg13_hv_nmos w=1.2u l=1u ; matches xmmca
+xmmrb mrb db vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; matches xmmra
+xmmrcb outn vbnc_r mrb vss sg13_hv_nmos w=1.2u l=1u m=4 ; matches xmmrca
+
+* output sources, 2.0 uA each at rest in the 50 kHz range
+xmoa oa cmc vdd vdd sg13_hv_pmos w=2.4u l=20u ; always-on unit, 0.6 of the cmc diode, so cmc steers the whole source
+xmoca outp vbpc oa vdd sg13_hv_pmos w=2.4u l=1u ; cascode, output resistance above 100 R
+xmora ora cmc vdd vdd sg13_hv_pmos w=2.4u l=20u m=4 ; range units
+xmorca outp vbpc_r ora vdd sg13_hv_pmos w=2.4u l=1u m=4 ; turns the range units off
+xmob ob cmc vdd vdd sg13_hv_pmos w=2.4u l=20u ; matches xmoa
+xmocb outn vbpc ob vdd sg13_hv_pmos w=2.4u l=1u ; matches xmoca
+xmorb orb cmc vdd vdd sg13_hv_pmos w=2.4u l=20u m=4 ; matches xmora
+xmorcb outn vbpc_r orb vdd sg13_hv_pmos w=2.4u l=1u m=4 ; matches xmorca
+.ends

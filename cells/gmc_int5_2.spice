@@ -1,0 +1,20 @@
+* gmc_int5_2 node 2 integrator
+.subckt gmc_int5_2 v2p v2n v1p v1n v3p v3n vcm cmc_amp cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss
+
+* coupling from node 1, two cells for the half-voltage node
+xg12a v1p v1n v2p v2n cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss gmc_gm_range
+xg12b v1p v1n v2p v2n cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss gmc_gm_range
+
+* coupling from node 3, crossed
+xg32 v3p v3n v2n v2p cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss gmc_gm_range
+
+* common mode of node 2
+xcmfb v2p v2n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
+
+* main capacitor, floating
+xc2 v2p v2n cap_cmim w=81.3u l=81.3u ; 9.91 pF for g2 = 1.618
+
+* node wiring estimate
+xw2p v2p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
+xw2n v2n vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
+.ends

@@ -1,0 +1,19 @@
+* gmc_int5_4 node 4 integrator
+.subckt gmc_int5_4 v4p v4n v3p v3n v5p v5n vcm cmc_amp cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss
+
+* coupling from node 3
+xg34 v3p v3n v4p v4n cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss gmc_gm_range
+
+* coupling from node 5, crossed
+xg54 v5p v5n v4n v4p cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss gmc_gm_range
+
+* common mode of node 4
+xcmfb v4p v4n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
+
+* main capacitor, floating
+xc4 v4p v4n cap_cmim w=81.3u l=81.3u ; 9.91 pF for g4 = 1.618
+
+* node wiring estimate
+xw4p v4p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
+xw4n v4n vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
+.ends
