@@ -14,6 +14,14 @@ xcmfb v1p v1n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 * main capacitor, floating
 xc1 v1p v1n cap_cmim w=70u l=70u ; 7.35 pF, node 1 at half the prototype's voltage takes twice g1
 
+* common-mode capacitors
+* The rppd string and the input wells of every cell load its sources, so a
+* cell turns a common-mode step at its inputs into output current. In the
+* 10 kHz range the CMFB is five times weaker, and without these capacitors
+* the common mode of neighbouring nodes fed each other into an oscillation.
+xcm1p v1p vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, twice the least that held the whole ladder still at tt
+xcm1n v1n vss cap_cmim w=18.3u l=18.3u ; matches xcm1p
+
 * node wiring estimate
 xw1p v1p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
 xw1n v1n vss cap_cmim w=4u l=4u ; 24 fF wiring estimate

@@ -13,6 +13,14 @@ xcmfb v3p v3n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 * main capacitor, floating
 xc3 v3p v3n cap_cmim w=90.7u l=90.7u ; 12.3 pF for g3 = 2
 
+* common-mode capacitors
+* The rppd string and the input wells of every cell load its sources, so a
+* cell turns a common-mode step at its inputs into output current. In the
+* 10 kHz range the CMFB is five times weaker, and without these capacitors
+* the common mode of neighbouring nodes fed each other into an oscillation.
+xcm3p v3p vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, twice the least that held the whole ladder still at tt
+xcm3n v3n vss cap_cmim w=18.3u l=18.3u ; matches xcm3p
+
 * node wiring estimate
 xw3p v3p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
 xw3n v3n vss cap_cmim w=4u l=4u ; 24 fF wiring estimate

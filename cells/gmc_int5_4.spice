@@ -13,6 +13,14 @@ xcmfb v4p v4n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 * main capacitor, floating
 xc4 v4p v4n cap_cmim w=81.3u l=81.3u ; 9.91 pF for g4 = 1.618
 
+* common-mode capacitors
+* The rppd string and the input wells of every cell load its sources, so a
+* cell turns a common-mode step at its inputs into output current. In the
+* 10 kHz range the CMFB is five times weaker, and without these capacitors
+* the common mode of neighbouring nodes fed each other into an oscillation.
+xcm4p v4p vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, twice the least that held the whole ladder still at tt
+xcm4n v4n vss cap_cmim w=18.3u l=18.3u ; matches xcm4p
+
 * node wiring estimate
 xw4p v4p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
 xw4n v4n vss cap_cmim w=4u l=4u ; 24 fF wiring estimate

@@ -13,6 +13,14 @@ xcmfb v5p v5n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 * main capacitor, floating
 xc5 v5p v5n cap_cmim w=48.6u l=48.6u ; 3.54 pF for g5 = 0.618, the buffer input adds little
 
+* common-mode capacitors
+* The rppd string and the input wells of every cell load its sources, so a
+* cell turns a common-mode step at its inputs into output current. In the
+* 10 kHz range the CMFB is five times weaker, and without these capacitors
+* the common mode of neighbouring nodes fed each other into an oscillation.
+xcm5p v5p vss cap_cmim w=18.3u l=18.3u ; 0.5 pF, twice the least that held the whole ladder still at tt
+xcm5n v5n vss cap_cmim w=18.3u l=18.3u ; matches xcm5p
+
 * node wiring estimate
 xw5p v5p vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
 xw5n v5n vss cap_cmim w=4u l=4u ; 24 fF wiring estimate
