@@ -3,6 +3,8 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAIN := signoff/apu_gmc_ladder.toml
+MAIN5 := signoff/apu_gmc_ladder5.toml
+FULL5 := crossings/ladder5_full.toml
 CORNER ?= tt
 BENCH ?= ac
 VENV := .venv
@@ -10,7 +12,7 @@ PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= python3
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE)
 
-.PHONY: all setup main bench gm trim trimcodes model-records layout cmgain crossings overload datasheet test signoff check clean
+.PHONY: all setup main main5 ladder5-full bench5 bench gm trim trimcodes model-records layout cmgain crossings overload datasheet test signoff check clean
 
 all: main
 
@@ -26,6 +28,21 @@ $(VENV)/.done: requirements.txt
 main: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) ac --corner tt --samples 0
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) tone --corner tt --samples 0
+
+# fifth order's main job: response and full-scale tone at typical in both ranges
+main5: setup
+	for range in 0 1; do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN5) ac --corner tt --at low_range=$$range --out build/main5/ac$$range || exit 1; done
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(FULL5) tone --corner tt --at low_range=0 --out build/main5/tone0
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(FULL5) tone10 --corner tt --at low_range=1 --out build/main5/tone1
+
+# one fifth-order bench at one corner in one range, e.g. make bench5 BENCH=noise CORNER=ss_cold RANGE=1
+RANGE ?= 0
+bench5: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(FULL5) $(BENCH) --corner $(CORNER) --at low_range=$(RANGE) --out build/bench5/$(BENCH)_$(CORNER)_$(RANGE)
+
+# every fifth-order row in both ranges at the three corners, with mismatch, outside CI
+ladder5-full: setup
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $(FULL5)
 
 # one bench at one corner, e.g. make bench BENCH=noise CORNER=ss_cold
 bench: setup layout

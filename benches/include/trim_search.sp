@@ -4,6 +4,13 @@
 .csparam trim_vdd_param = {vdd}
 .control
 set trim_temp = $temp
+
+* operating-point transient of the search: 50 ns steps for 150 us unless the
+* deck set trim_op_step and trim_op_time before it included the search
+if $?trim_op_step = 0
+  set trim_op_step = 50n
+  set trim_op_time = 150u
+end
 let trim_vec = trim_vdd_param
 set trim_vdd = $&trim_vec
 echo "trim search at 27 C, 3.3 V (the corner runs at $trim_temp C, $trim_vdd V)"
@@ -40,7 +47,7 @@ repeat 9
     alterparam trim_b1=$trim_s1
     alterparam trim_b0=$trim_s0
     reset
-    optran 0 0 0 50n 150u 0
+    optran 0 0 0 $trim_op_step $trim_op_time 0
     option temp=27
 
 * drop old results first, so that a failed operating point cannot reuse them
@@ -135,7 +142,7 @@ alterparam trim_b1=$trim_s1
 alterparam trim_b0=$trim_s0
 alterparam vdd=$trim_vdd
 reset
-optran 0 0 0 50n 150u 0
+optran 0 0 0 $trim_op_step $trim_op_time 0
 option temp=$trim_temp
 echo "trim_code = $trim_code"
 

@@ -14,9 +14,11 @@ rinn inns inn 10k
 .control
 let run_stop = run_time_param
 let run_step = run_stop/3000
+let run_vec = 0.8*run_stop*1e6
+set limit_us = $&run_vec
 alterparam hold=0
 reset
-optran 0 0 0 50n 150u 0
+optran 0 0 0 100n 150u 0
 option temp=$trim_temp
 tran $&run_step $&run_stop
 let cm_error = abs((v(outp) + v(outn))/2 - v(vcm))
@@ -25,8 +27,7 @@ let out_error = abs(vout - vout[length(vout) - 1])
 let unsettled = (cm_error gt 0.02) + (out_error gt 2m)
 let late = time*(unsettled gt 0)
 let settle_us = vecmax(late)*1e6
-let limit_us = 0.8*run_stop*1e6
-if settle_us gt limit_us
+if settle_us gt $limit_us
   echo "error: the output had not settled by the end of the run"
   quit 1
 end
