@@ -3,12 +3,14 @@
 
 * tails, 3.0 uA each in the 50 kHz range, 0.6 uA in the 10 kHz range
 * Each always-on unit is drawn larger than a range unit at the same W/L, so that
-* its flicker noise, which sets the cell's in the 10 kHz range, stays low: the
-* cell's input-referred 1/f corner there is 0.35 kHz at tt, 0.39 at ss_cold.
-xmta ta vbp vdd vdd sg13_hv_pmos w=7.2u l=40u ; always-on unit, 0.9 of the bias unit's W/L for 0.6 uA, twice a range unit's W and L for a 1/f corner near 0.35 kHz
-xmtra ta vbp_r vdd vdd sg13_hv_pmos w=3.6u l=20u m=4 ; range units, off at their gates, share the cascode
-xmtb tb vbp vdd vdd sg13_hv_pmos w=7.2u l=40u ; matches xmta
-xmtrb tb vbp_r vdd vdd sg13_hv_pmos w=3.6u l=20u m=4 ; matches xmtra
+* its flicker noise, which sets the cell's in the 10 kHz range, stays low. The
+* feedback device and its mirror, whose gates load the loop node da, grow less
+* than the other sources would need, because their gate area sets the cell's
+* internal pole and with it the ladder's Q.
+xmta ta vbp vdd vdd sg13_hv_pmos w=5.12u l=30u ; always-on unit, 0.85 of the bias unit's W/L for 0.6 uA behind its cascode, 1.5 times a range unit's W and L for flicker
+xmtra ta vbp_r vdd vdd sg13_hv_pmos w=3.41u l=20u m=4 ; range units, off at their gates, share the cascode
+xmtb tb vbp vdd vdd sg13_hv_pmos w=5.12u l=30u ; matches xmta
+xmtrb tb vbp_r vdd vdd sg13_hv_pmos w=3.41u l=20u m=4 ; matches xmtra
 
 * tail cascodes
 xmtca sa vbpc ta vdd sg13_hv_pmos w=18u l=1u ; the third order's density at 3 uA, keeps the termination cells' common-mode gain low
@@ -19,17 +21,17 @@ xmia da inp sa sa sg13_hv_pmos w=30u l=2u ; the third order's density at 1.0 uA,
 xmib db inn sb sb sg13_hv_pmos w=30u l=2u ; matches xmia
 
 * input loads, 1.0 uA each in the 50 kHz range
-xmla da vbn vss vss sg13_hv_nmos w=2u l=66u ; always-on unit, 0.3 of the bias unit's W/L for 0.2 uA (0.21 drawn this long), twice a range unit's W and L for a 1/f corner near 0.35 kHz
+xmla da vbn vss vss sg13_hv_nmos w=1.5u l=49.5u ; always-on unit, 0.3 of the bias unit's W/L for 0.2 uA, 1.5 times a range unit's W and L for flicker
 xmlra da vbn_r vss vss sg13_hv_nmos w=1u l=33u m=4 ; range units, off at their gates
-xmlb db vbn vss vss sg13_hv_nmos w=2u l=66u ; matches xmla
+xmlb db vbn vss vss sg13_hv_nmos w=1.5u l=49.5u ; matches xmla
 xmlrb db vbn_r vss vss sg13_hv_nmos w=1u l=33u m=4 ; matches xmlra
 
 * feedback devices, 2.0 uA each at rest in the 50 kHz range
-xmfa fa da vss vss sg13_hv_nmos w=4.8u l=48u ; always-on unit, the third order's density at 0.4 uA, four times a range unit's W and L for a 1/f corner near 0.45 kHz
+xmfa fa da vss vss sg13_hv_nmos w=2.4u l=24u ; always-on unit, the third order's density at 0.4 uA, twice a range unit's W and L for flicker, 230 um2 on da with the range units and the mirror
 xmfca sa vbnc fa vss sg13_hv_nmos w=1.2u l=1u ; gives xmfa the drain voltage of its mirror
-xmfra fra da vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; range units, 288 um2 on da with xmfa, 576 with the mirror
+xmfra fra da vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; range units, 115 um2 on da with xmfa, 230 with the mirror
 xmfrca sa vbnc_r fra vss sg13_hv_nmos w=1.2u l=1u m=4 ; turns the range units off with their mirrors
-xmfb fb db vss vss sg13_hv_nmos w=4.8u l=48u ; matches xmfa
+xmfb fb db vss vss sg13_hv_nmos w=2.4u l=24u ; matches xmfa
 xmfcb sb vbnc fb vss sg13_hv_nmos w=1.2u l=1u ; matches xmfca
 xmfrb frb db vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; matches xmfra
 xmfrcb sb vbnc_r frb vss sg13_hv_nmos w=1.2u l=1u m=4 ; matches xmfrca
@@ -80,21 +82,21 @@ xr40 r39 sb vss rppd w=0.5u l=98.3u
 xms r4 rs r36 vdd sg13_hv_pmos w=14u l=0.45u ; both ends sit at the string's midpoint, so the signal never moves its gate drive; 0.41 % of R at ff_hot
 
 * output mirrors, 1:1 copies of the feedback devices
-xmma ma da vss vss sg13_hv_nmos w=4.8u l=48u ; exactly the shape of xmfa
+xmma ma da vss vss sg13_hv_nmos w=2.4u l=24u ; exactly the shape of xmfa
 xmmca outp vbnc ma vss sg13_hv_nmos w=1.2u l=1u ; cascode, output resistance above 100 R
 xmmra mra da vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; exactly the shape of xmfra
 xmmrca outp vbnc_r mra vss sg13_hv_nmos w=1.2u l=1u m=4 ; switches with xmfrca, so the 1:1 ratio holds in both ranges
-xmmb mb db vss vss sg13_hv_nmos w=4.8u l=48u ; matches xmma
+xmmb mb db vss vss sg13_hv_nmos w=2.4u l=24u ; matches xmma
 xmmcb outn vbnc mb vss sg13_hv_nmos w=1.2u l=1u ; matches xmmca
 xmmrb mrb db vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; matches xmmra
 xmmrcb outn vbnc_r mrb vss sg13_hv_nmos w=1.2u l=1u m=4 ; matches xmmrca
 
 * output sources, 2.0 uA each at rest in the 50 kHz range
-xmoa oa cmc vdd vdd sg13_hv_pmos w=4.8u l=40u ; always-on unit, 0.6 of the cmc diode, so cmc steers the whole source, twice a range unit's W and L for a 1/f corner near 0.35 kHz
+xmoa oa cmc vdd vdd sg13_hv_pmos w=3.6u l=30u ; always-on unit, 0.6 of the cmc diode, 1.5 times a range unit's W and L for flicker
 xmoca outp vbpc oa vdd sg13_hv_pmos w=2.4u l=1u ; cascode, output resistance above 100 R
 xmora ora cmc vdd vdd sg13_hv_pmos w=2.4u l=20u m=4 ; range units
 xmorca outp vbpc_r ora vdd sg13_hv_pmos w=2.4u l=1u m=4 ; turns the range units off
-xmob ob cmc vdd vdd sg13_hv_pmos w=4.8u l=40u ; matches xmoa
+xmob ob cmc vdd vdd sg13_hv_pmos w=3.6u l=30u ; matches xmoa
 xmocb outn vbpc ob vdd sg13_hv_pmos w=2.4u l=1u ; matches xmoca
 xmorb orb cmc vdd vdd sg13_hv_pmos w=2.4u l=20u m=4 ; matches xmora
 xmorcb outn vbpc_r orb vdd sg13_hv_pmos w=2.4u l=1u m=4 ; matches xmorca
