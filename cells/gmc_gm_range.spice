@@ -92,12 +92,12 @@ xmmrb mrb db vss vss sg13_hv_nmos w=1.2u l=12u m=4 ; matches xmmra
 xmmrcb outn vbnc_r mrb vss sg13_hv_nmos w=1.2u l=1u m=4 ; matches xmmrca
 
 * output sources, 2.0 uA each at rest in the 50 kHz range
-xmoa oa cmc vdd vdd sg13_hv_pmos w=3.6u l=30u ; always-on unit, 0.6 of the cmc diode, 1.5 times a range unit's W and L for flicker
+xmoa oa cmc vdd vdd sg13_hv_pmos w=3.38u l=30u ; always-on unit, 0.56 of the cmc diode, which carries about 0.70 uA when the CMFB balances at vcm, 1.5 times a range unit's W and L for flicker
 xmoca outp vbpc oa vdd sg13_hv_pmos w=2.4u l=1u ; cascode, output resistance above 100 R
-xmora ora cmc vdd vdd sg13_hv_pmos w=2.4u l=20u m=4 ; range units
+xmora ora cmc vdd vdd sg13_hv_pmos w=2.26u l=20u m=4 ; range units
 xmorca outp vbpc_r ora vdd sg13_hv_pmos w=2.4u l=1u m=4 ; turns the range units off
-xmob ob cmc vdd vdd sg13_hv_pmos w=3.6u l=30u ; matches xmoa
+xmob ob cmc vdd vdd sg13_hv_pmos w=3.38u l=30u ; matches xmoa
 xmocb outn vbpc ob vdd sg13_hv_pmos w=2.4u l=1u ; matches xmoca
-xmorb orb cmc vdd vdd sg13_hv_pmos w=2.4u l=20u m=4 ; matches xmora
+xmorb orb cmc vdd vdd sg13_hv_pmos w=2.26u l=20u m=4 ; matches xmora
 xmorcb outn vbpc_r orb vdd sg13_hv_pmos w=2.4u l=1u m=4 ; matches xmorca
 .ends

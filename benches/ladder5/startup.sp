@@ -18,7 +18,7 @@ let run_vec = 0.8*run_stop*1e6
 set limit_us = $&run_vec
 alterparam hold=0
 reset
-optran 0 0 0 100n 150u 0
+optran 0 0 0 100n 250u 0
 option temp=$trim_temp
 tran $&run_step $&run_stop
 let cm_error = abs((v(outp) + v(outn))/2 - v(vcm))

@@ -7,16 +7,16 @@ let range_vec = bench_range_param
 set bench_range = $&range_vec
 alterparam low_range=0
 set trim_op_step = 100n
-set trim_op_time = 150u
+set trim_op_time = 250u
 .endc
 .include benches/include/trim_search.sp
 .control
 alterparam low_range=$bench_range
 reset
 if $bench_range = 1
-  optran 0 0 0 500n 750u 0
+  optran 0 0 0 100n 200u 0
 else
-  optran 0 0 0 100n 150u 0
+  optran 0 0 0 100n 250u 0
 end
 option temp=$trim_temp
 echo "range: $bench_range (1 for 10 kHz)"
