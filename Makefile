@@ -29,11 +29,11 @@ main: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) ac --corner tt --samples 0
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) tone --corner tt --samples 0
 
-# fifth order's main job: response and full-scale tone at typical in both ranges
+# fifth order's main job: response and full-scale tone (with the start-up) at typical in both ranges
 main5: setup
 	for range in 0 1; do PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN5) ac --corner tt --at low_range=$$range --out build/main5/ac$$range || exit 1; done
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(FULL5) tone --corner tt --at low_range=0 --out build/main5/tone0
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(FULL5) tone10 --corner tt --at low_range=1 --out build/main5/tone1
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(FULL5) transient --corner tt --at low_range=0 --out build/main5/transient0
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(FULL5) transient10 --corner tt --at low_range=1 --out build/main5/transient1
 
 # one fifth-order bench at one corner in one range, e.g. make bench5 BENCH=noise CORNER=ss_cold RANGE=1
 RANGE ?= 0

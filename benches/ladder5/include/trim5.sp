@@ -7,7 +7,7 @@ let range_vec = bench_range_param
 set bench_range = $&range_vec
 alterparam low_range=0
 set trim_op_step = 100n
-set trim_op_time = 250u
+set trim_op_time = 150u
 .endc
 .include benches/include/trim_search.sp
 .control
