@@ -107,3 +107,54 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - moderate
      - The overload run adds 0.5 V peak near 50 kHz to 0.8 V peak at 45 kHz and the rail cases. The model bench gives the overload point at each corner from the cell's own DC sweep, and the datasheet gives the margin.
      - ``make overload``: every node and the buffer's outputs back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the present circuit (design notes); ``make model-records`` for the overload point and THD up to it.
+
+Fifth order
+-----------
+
+The plan of the fifth-order ladder with its 10 kHz range was read against the third order and the fifth order's own rows, and gave cases F1 to F6. Figures below come from ``signoff sim signoff/apu_gmc_ladder5.toml BENCH --corner CORNER --at low_range=RANGE`` on the schematic netlists unless a whole run is named, and the design notes hold the runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Every fifth-order bench at every corner in both ranges would take about 400 core-minutes, five times the fifth order's share of CI.
+     - serious
+     - CI runs the rows of the architecture's CI column. The response, noise and supply share one bench and one trim search, and so do the start-up and the tone. Operating points take 100 ns steps. The rest runs in ``make ladder5-full``.
+     - the table of core-minutes per bench in the design notes, and the timed ``.ci/run`` in a fresh clone.
+   * - F2
+     - The supply row of 160 µA equalled the hand count, while the third order came in 5 % above its own.
+     - serious
+     - The rows are at most 170 µA in the 50 kHz range and 55 µA in the 10 kHz range. The PMOS units of gmc_gm_range carried 5 % more than sized behind their cascodes, so the tails were narrowed.
+     - supply_current_50k and supply_current_10k (the ac bench at tt): 160.3 and 47.7 µA.
+   * - F3
+     - A unit keeps its 1/f corner in hertz while the 10 kHz range shrinks the band by five, so with the third order's devices the 10 kHz range passes 150 µVrms.
+     - serious
+     - Each always-on unit of gmc_gm_range is drawn 1.5 times (tails, loads, output sources) or twice (feedback devices and mirrors, whose gate area loads the loop node) a range unit's W and L, at the same W/L. The input pair sets under 5 % of the flicker and is unchanged.
+     - gmnoise block bench at tt and ss_cold in both ranges; noise_10k: 136.9 µV at tt against 184.4 µV with plain units.
+   * - F4
+     - Joining a range line to its bias line in one step shares four units' gate charge onto it and can turn every cell off for microseconds.
+     - moderate
+     - gmc_range joins each range line so that its bias line barely moves (design notes, range change).
+     - rangechange bench each way at tt in CI, with the bias lines' largest droop printed; at ss_cold and ff_hot in ``make ladder5-full``.
+   * - F5
+     - Trim banks built to a 3.3 % step span only 1.23 against an RC spread of 1.49.
+     - moderate
+     - Each node has its own bank, gmc_trim5, with a unit of 0.083 of the node's capacitance at code 0, as the third order's law.
+     - cutoff rows in both ranges: codes 3, 1 and 7 at tt, ss_cold and ff_hot, cutoffs 48.9 to 51.2 kHz and 9.78 to 10.25 kHz.
+   * - F6
+     - The fifth order has 3.6 dB of stopband margin at the worst cutoff, and the third order's allowance for feedthrough would take all of it.
+     - moderate
+     - Feedthrough stays 50 dB down. At tt in the 50 kHz range the ideal response of the measured 51.2 kHz cutoff gives 46.7 dB at 150 kHz, and the transistors give 48.1 dB, so no feedthrough shows there.
+     - stopband rows in both ranges: 48.0 dB at worst at tt, 49.4 dB or more at ss_cold and ff_hot.
+   * - F7
+     - A cell turns a common-mode move at its inputs into output current through the capacitance of its sources. In the 10 kHz range each CMFB is five times weaker, and the common mode of neighbouring nodes fed each other into an oscillation of 0.6 to 1.7 V.
+     - serious
+     - 0.5 pF from each side of every node to vss in its integrator. The single-integrator loop benches hold the neighbouring nodes, so they cannot see this loop.
+     - the common-mode check of every whole-ladder bench in the 10 kHz range (it found the oscillation); the start-up and range-change rows.
+
