@@ -1,15 +1,18 @@
-* fifth-order integrators alone, held for loop probes
-* The configuration sets low_range (0 for the 50 kHz range, 1 for 10 kHz).
+* one fifth-order integrator alone, held for its loop probes
+* The configuration sets low_range (0 for the 50 kHz range, 1 for 10 kHz) and
+* the loop file sets node (1 to 5), the integrator under test. Only that one is
+* built, with the cells of its neighbours that take their input from its node,
+* so that each operating point costs a fifth of the five integrators'.
 .include cells/gmc_int5_1.spice
 .include cells/gmc_int5_2.spice
 .include cells/gmc_int5_3.spice
 .include cells/gmc_int5_4.spice
 .include cells/gmc_int5_5.spice
-.param trim_b2=0 trim_b1=1 trim_b0=1 v2_peak=0
+.param trim_b2=0 trim_b1=1 trim_b0=1 v2_peak=0 node=1
 
 vsup vdd 0 {vdd}
 
-* bias tree and range lines, shared by every cell
+* bias tree and range lines
 iref vdd iref 1u
 rref vdd iref 50meg
 xbias iref vbn vbnc vbp vbpc vdd 0 gmc_bias
@@ -29,69 +32,70 @@ rt2 t2s trim2 10k
 rt1 t1s trim1 10k
 rt0 t0s trim0 10k
 
-* integrator 1, node 2 held at vcm or at a differential level for the V2 cell
-vpeakp v2ps_int1 0 {1.2 + v2_peak/2}
-vpeakn v2ns_int1 0 {1.2 - v2_peak/2}
-r2p1 v2ps_int1 v2p_int1 10k
-r2n1 v2ns_int1 v2n_int1 10k
-xint1 v1p v1n v2p_int1 v2n_int1 vcm cmc1_amp cmc1 rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_1
-
-* input cells on node 1, inputs at vcm and steered by its cmc
+* the integrator under test, on nets vp and vn, its cmc_amp and cmc ports apart
+* The neighbours' cells have their outputs on the 1.2 V source and their cmc on
+* vbp, the gate voltage of a PMOS unit at 0.667 uA as in the cmc diode, so each
+* runs at its rest current.
+.if (node == 1)
+* node 1: gmc_int5_1 with the two input cells, node 2 held at vcm or at V2's peak for the cell loop
+vpeakp v2ps 0 {1.2 + v2_peak/2}
+vpeakn v2ns 0 {1.2 - v2_peak/2}
+rv2p v2ps v2p 10k
+rv2n v2ns v2n 10k
+xint1 vp vn v2p v2n vcm cmc_amp cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_1
 rinp vcms inp 10k
 rinn vcms inn 10k
-xgin1 inp inn v1p v1n cmc1 rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xgin2 inp inn v1p v1n cmc1 rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-
-* integrator 2, nodes 1 and 3 held at vcm
-r1p2 vcms v1p_int2 10k
-r1n2 vcms v1n_int2 10k
-r3p2 vcms v3p_int2 10k
-r3n2 vcms v3n_int2 10k
-xint2 v2p v2n v1p_int2 v1n_int2 v3p_int2 v3n_int2 vcm cmc2_amp cmc2 rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_2
-
-* integrator 3, nodes 2 and 4 held at vcm
-r2p3 vcms v2p_int3 10k
-r2n3 vcms v2n_int3 10k
-r4p3 vcms v4p_int3 10k
-r4n3 vcms v4n_int3 10k
-xint3 v3p v3n v2p_int3 v2n_int3 v4p_int3 v4n_int3 vcm cmc3_amp cmc3 rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_3
-
-* integrator 4, nodes 3 and 5 held at vcm
-r3p4 vcms v3p_int4 10k
-r3n4 vcms v3n_int4 10k
-r5p4 vcms v5p_int4 10k
-r5n4 vcms v5n_int4 10k
-xint4 v4p v4n v3p_int4 v3n_int4 v5p_int4 v5n_int4 vcm cmc4_amp cmc4 rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_4
-
-* integrator 5, node 4 held at vcm
-r4p5 vcms v4p_int5 10k
-r4n5 vcms v4n_int5 10k
-xint5 v5p v5n v4p_int5 v4n_int5 vcm cmc5_amp cmc5 rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_5
-
-* neighbours' cells fed from each node
-* Their outputs sit on the 1.2 V source and their cmc on vbp, the gate voltage
-* of a PMOS unit at 0.667 uA as in the cmc diode, so each runs at its rest current.
-xg12a v1p v1n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg12b v1p v1n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg21 v2p v2n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg23 v2p v2n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg32 v3p v3n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg34 v3p v3n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg43 v4p v4n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg45 v4p v4n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-xg54 v5p v5n vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
-
-* output buffer on node 5 with the ADC sampling capacitors
-xbuf v5p v5n outp outn vbn vbnc vbp vbpc vdd 0 gmc_buf
-xloadp outp 0 cap_cmim w=36.5u l=36.5u ; 2 pF, as in the ladder bench
-xloadn outn 0 cap_cmim w=36.5u l=36.5u ; matches xloadp
-
-* trim banks at code 3, sized as in gmc_ladder5
-xtrim1 v1p v1n vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=20.8u sw=1.86u
-xtrim2 v2p v2n vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=23.8u sw=2.44u
-xtrim3 v3p v3n vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=26.45u sw=3u
-xtrim4 v4p v4n vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=23.8u sw=2.44u
-xtrim5 v5p v5n vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=14.7u sw=1u
+xgin1 inp inn vp vn cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xgin2 inp inn vp vn cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+* cells of node 2 fed from node 1
+xg12a vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xg12b vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xtrim1 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=20.8u sw=1.86u
+.elseif (node == 2)
+* node 2: gmc_int5_2, nodes 1 and 3 held at vcm
+r1p vcms v1p 10k
+r1n vcms v1n 10k
+r3p vcms v3p 10k
+r3n vcms v3n 10k
+xint2 vp vn v1p v1n v3p v3n vcm cmc_amp cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_2
+* cells of nodes 1 and 3 fed from node 2
+xg21 vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xg23 vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xtrim2 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=23.8u sw=2.44u
+.elseif (node == 3)
+* node 3: gmc_int5_3, nodes 2 and 4 held at vcm
+r2p vcms v2p 10k
+r2n vcms v2n 10k
+r4p vcms v4p 10k
+r4n vcms v4n 10k
+xint3 vp vn v2p v2n v4p v4n vcm cmc_amp cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_3
+* cells of nodes 2 and 4 fed from node 3
+xg32 vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xg34 vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xtrim3 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=26.45u sw=3u
+.elseif (node == 4)
+* node 4: gmc_int5_4, nodes 3 and 5 held at vcm
+r3p vcms v3p 10k
+r3n vcms v3n 10k
+r5p vcms v5p 10k
+r5n vcms v5n 10k
+xint4 vp vn v3p v3n v5p v5n vcm cmc_amp cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_4
+* cells of nodes 3 and 5 fed from node 4
+xg43 vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xg45 vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xtrim4 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=23.8u sw=2.44u
+.elseif (node == 5)
+* node 5: gmc_int5_5 with the output buffer and the ADC capacitors, node 4 held at vcm
+r4p vcms v4p 10k
+r4n vcms v4n 10k
+xint5 vp vn v4p v4n vcm cmc_amp cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_int5_5
+* cell of node 4 fed from node 5
+xg54 vp vn vcms vcms vbp rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd 0 gmc_gm_range
+xbuf vp vn outp outn vbn vbnc vbp vbpc vdd 0 gmc_buf
+xloadp outp 0 cap_cmim w=36.5u l=36.5u
+xloadn outn 0 cap_cmim w=36.5u l=36.5u
+xtrim5 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=14.7u sw=1u
+.endif
 
 .csparam fixture_range_param = {low_range}
 .control
@@ -126,24 +130,12 @@ if $fixture_range = 0
   end
 end
 
-* compare each cmc with vbp, the neighbours' cmc level
-let cmc_off1 = v(cmc1) - v(vbp)
-let cmc_off2 = v(cmc2) - v(vbp)
-let cmc_off3 = v(cmc3) - v(vbp)
-let cmc_off4 = v(cmc4) - v(vbp)
-let cmc_off5 = v(cmc5) - v(vbp)
-echo "cmc above vbp by $&cmc_off1 $&cmc_off2 $&cmc_off3 $&cmc_off4 $&cmc_off5 V"
-
-* check every node's common mode against vcm
-let cm1 = abs((v(v1p) + v(v1n))/2 - v(vcm))
-let cm2 = abs((v(v2p) + v(v2n))/2 - v(vcm))
-let cm3 = abs((v(v3p) + v(v3n))/2 - v(vcm))
-let cm4 = abs((v(v4p) + v(v4n))/2 - v(vcm))
-let cm5 = abs((v(v5p) + v(v5n))/2 - v(vcm))
-let cm_worst = max(max(max(cm1, cm2), max(cm3, cm4)), cm5)
-echo "node common mode off vcm by $&cm1 $&cm2 $&cm3 $&cm4 $&cm5 V"
-if cm_worst gt 0.05
-  echo "error: a node common mode is more than 50 mV from vcm"
+* check the node's common mode against vcm
+let cm_node = abs((v(vp) + v(vn))/2 - v(vcm))
+let cmc_off = v(cmc) - v(vbp)
+echo "node common mode off vcm by $&cm_node V, cmc above vbp by $&cmc_off V"
+if cm_node gt 0.05
+  echo "error: the node common mode is more than 50 mV from vcm"
   quit 1
 end
 .endc
