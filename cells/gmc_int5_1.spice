@@ -8,8 +8,13 @@ xgt1b v1p v1n v1n v1p cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss
 * coupling from node 2, crossed
 xg21 v2p v2n v1n v1p cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss gmc_gm_range
 
-* common mode of node 1
+* common mode of node 1, two amplifiers in parallel
+* cmc of node 1 drives the output sources of five cells, the input cells
+* included, and with one amplifier the pole of its diode left the loop
+* 49.9 degrees of margin at tt in the 50 kHz range. Two double the diode's
+* transconductance on the same gates.
 xcmfb v1p v1n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
+xcmfb2 v1p v1n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
 * main capacitor, floating
 xc1 v1p v1n cap_cmim w=70u l=70u ; 7.35 pF, node 1 at half the prototype's voltage takes twice g1

@@ -10,10 +10,13 @@ rinn inns inn 10k
 .include benches/ladder5/include/ladder5.sp
 
 * toggle the range pin once
-* This source holds the pin itself and so overrides the static drive that
-* ladder5.sp gives it through 10 kohm. It sits at that drive's level until
+* This source drives the pin through 100 ohm and so overrides, to within 1 %,
+* the static drive that ladder5.sp gives it through 10 kohm. Its edge takes
+* 1 us, because a 100 ns edge straight onto the pin stopped the transient with
+* a time step too small at the toggle. It sits at that drive's level until
 * the toggle, so the trim search and the operating point see the usual pin.
-vrange range 0 pwl(0 {range_start} {t_toggle} {range_start} {t_toggle + 100n} {range_end})
+vrange rangedrv 0 pwl(0 {range_start} {t_toggle} {range_start} {t_toggle + 1u} {range_end})
+rdrv rangedrv range 100
 
 .include benches/ladder5/include/trim5.sp
 .csparam t_toggle_param = {t_toggle}
