@@ -4,8 +4,8 @@
 * range pin buffer, rs high in the 10 kHz range
 xi1p rb range vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum size, the pin is static
 xi1n rb range vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum size, the pin is static
-xi2p rs rb vdd vdd sg13_hv_pmos w=2u l=0.45u ; drives the 14 centre switch gates
-xi2n rs rb vss vss sg13_hv_nmos w=1u l=0.45u ; as xi2p
+xi2p rs rb vdd vdd sg13_hv_pmos w=1u l=10u ; long, so that the 14 centre switch gates move slowly; with a fast edge the transient stopped at the toggle
+xi2n rs rb vss vss sg13_hv_nmos w=0.5u l=10u ; as xi2p
 
 * NMOS range lines, joined to their bias lines in the 50 kHz range
 * The pass devices are long, so a line that joins charges its range units'

@@ -73,6 +73,33 @@ The model bench (bench model) takes the model's parameters from block benches at
 
 The runs outside CI are recorded in doc/design_notes.md. `make crossings` ran ac, tone, cmfb, gmloop, bufloop and startup at all 16 crossing points, and ac at the +7 % passive point, on the present circuit, and every figure met its row (cutoff 48.41 to 52.09 kHz, at least 27.25 dB at 150 kHz, THD at worst −88.2 dB, margins at least 62.9°, start-up at most 34.1 µs). `make overload` brought every node and the buffer's outputs back within 20 mV of vcm at tt, ss_cold and ff_hot, slowest 9.2 µs.
 
+## Fifth-order version
+
+gmc_ladder5 is the fifth-order Butterworth version of the same filter, with a static range pin that moves its cutoff from 50 kHz to 10 kHz. It is the leapfrog form of a doubly terminated C-L-C-L-C ladder with node 1 at half the prototype's voltage, so that no cell sees more than 1.64 times the input. Every transconductor is gmc_gm_range, the third order's cell with R = 400 kΩ and 1.5 times its bias currents. In the 10 kHz range a PMOS switch at the centre of each cell's 40-segment rppd string opens, which makes R five times larger, and four of the five units of every current source turn off, so the response moves down by five with the same noise to its cutoff and a fifth of the cells' current. The trim code is found in the 50 kHz range and holds in both. gmc_bias, gmc_cmfb and gmc_buf are the third order's. The fifth order is simulated from its schematics, with wire-load estimates.
+
+    inp/inn ─[2 cells]─► V1 ──[2]──► V2 ──► V3 ──► V4 ──► V5 ──[gmc_buf]──► outp/outn
+                         ▲ ◄───────   ◄──    ◄──    ◄──    │
+                         └[2 cells] termination           [cell] termination
+    gmc_int5_1 to gmc_int5_5: the cells into each node, its gmc_cmfb (two on node 1), its main
+    capacitor and 0.5 pF from each side to vss; gmc_trim5 on every node, sized to it
+    gmc_range: the range pin's buffer and the range lines vbp_r, vbpc_r, vbn_r, vbnc_r
+
+| Block | File | Contents |
+|---|---|---|
+| gmc_gm_range | cells/gmc_gm_range.spice | the range-switched transconductor, 10 µA in the 50 kHz range and 2 µA in the 10 kHz range |
+| gmc_range | cells/gmc_range.spice | the range pin's buffer and the four range lines, joined to their bias lines in the 50 kHz range |
+| gmc_trim5 | cells/gmc_trim5.spice | gmc_trim with its unit and switches sized by two parameters for each node |
+| gmc_int5_1 to gmc_int5_5 | cells/gmc_int5_1.spice and so on | the five integrators, each with cmc_amp and cmc as ports |
+| gmc_ladder5 | cells/gmc_ladder5.spice | the whole fifth-order filter |
+
+The ports of gmc_ladder5 are those of gmc_ladder, with one more.
+
+| Port | Direction | Level |
+|---|---|---|
+| range | input | 0 V for the 50 kHz range, vdd for the 10 kHz range, static |
+
+RESULTS5
+
 ## Release state
 
 Both configurations ended SIGNOFF PASS in the `.ci/run` of commit 76c285c, with gmc_int2 drawn and extracted and all three planted faults caught. signoff/pending holds one stretch row that the filter misses, offset_sigma (8.89 mV sigma against 3 mV, design review DR9), which gates nothing. `signoff run --release` has not been run.
