@@ -116,6 +116,10 @@ This runs the tests, pytest for the project's own scripts, then `signoff run` on
 
     make check
 
+The fifth order's main job, its ac bench (response, noise and supply) in both ranges and its start-up and tone in both ranges at tt, is
+
+    make main5
+
 | Target | Runs |
 |---|---|
 | `make bench BENCH=noise CORNER=ss_cold` | one bench at one corner |
@@ -128,16 +132,18 @@ This runs the tests, pytest for the project's own scripts, then `signoff run` on
 | `make trimcodes` | cutoff of every trim code at tt, for the datasheet |
 | `make model-records` | the model bench at every corner, then the model's 2^16-sample spectrum, THD against amplitude up to its overload point and output noise density (build/model_records) |
 | `make datasheet RUN='...'` | the datasheet's table and plots from the last whole run, RUN naming that run |
+| `make bench5 BENCH=ac CORNER=ss_cold RANGE=1` | one fifth-order bench at one corner in one range (RANGE 1 is the 10 kHz range) |
+| `make ladder5-full` | every fifth-order row in both ranges at the three corners, with ten mismatch samples of the 5 kHz THD (crossings/ladder5_full.toml), outside CI |
 
 ## Folders
 
 | Folder | Holds |
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
-| benches/ | one deck a bench, the loop and record scripts, and the shared includes (ladder fixture, trim search, common-mode check) |
+| benches/ | one deck a bench, the loop and record scripts, and the shared includes (ladder fixture, trim search, common-mode check); the fifth order's in benches/ladder5/ |
 | layout/ | the klayout.db script that draws gmc_int2, and its picture script |
 | model/ | the Python model of the ladder, its command bench with the block decks, and the long-record script |
-| crossings/ | the crossing configuration and its runner |
+| crossings/ | the configurations of the runs outside CI (crossing points, the fifth order's full run) and the crossing runner |
 | signoff/ | the configurations, the copied locked limits and the pending list |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for the planted test bugs |
 | doc/ | datasheet and its scripts and plots, design review, design notes and the layout picture |

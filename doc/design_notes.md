@@ -311,3 +311,59 @@ The model's cutoff is 1.2 % to 1.9 % above the transistors' at every corner, so 
 With the shorted-segment patch at tt the gm bench gave Gm·R/2 = 1.1415 against 0.9989, and the model's Gm moved from 3.3165 µS to 3.7902 µS. Both ratios are 1.1428, which is 8/7. The model's cutoff then lies 11.4 % above the transistors', because the drawn gmc_int2 keeps its full R while the model takes all eight cells from the patched schematic.
 
 `make model-records` on the same parameters gave an SFDR of a 2^16-sample record of the 400 mV tone (821 cycles at 400 kS/s, 5011 Hz) of 104.0 dB at tt, 108.5 dB at ss_cold and 99.1 dB at ff_hot, set by the third harmonic because the model's record holds no noise. Its overload point was 528, 567 and 477 mV peak, 2.4, 3.0 and 1.5 dB above full scale, where the model's THD of the 5 kHz tone was −99.2, −102.4 and −96.0 dB. The first THD sweep stepped past the overload point by up to one 50 mV step; the sweep now ends on it.
+
+## Fifth order
+
+The entries below belong to gmc_ladder5, the fifth-order ladder with its 10 kHz range. Figures name the bench, corner and range that made them (schematic netlists, `signoff sim signoff/apu_gmc_ladder5.toml BENCH --corner CORNER --at low_range=RANGE`, where low_range 1 is the 10 kHz range).
+
+## The first range lines did not settle in the operating-point transient
+
+The first gmc_range joined each range line to its bias line through a pass device of w=0.5u l=40u. After the 150 µs operating-point transient of the first ac run at tt in the 50 kHz range, vbp_r was still 53 mV above vbp (2.193 against 2.140 V, a scratch rerun of that run's deck), so each cell's four tail range units carried 1.96 µA where 2.43 µA was meant, the feedback devices 1.63 µA where 2.0 µA was meant, and every node's common mode sat 0.10 V above vcm, so the common-mode check stopped the bench. A long pass device takes tens of microseconds to charge some 20 pF of range-unit gates, which is the point of a weak join, but the operating point comes from a transient from rest and has to settle too. With pass devices of l=4u the same deck settled with vbp_r within 0.2 mV of vbp and every node within 12 mV of vcm. The pass devices are now l=4u. Whether they keep the bias lines still enough at a range change is not known yet (the entry on the range change below).
+
+## The common mode of the whole ladder oscillated in the 10 kHz range
+
+In the first whole-ladder transient from rest in the 10 kHz range (a scratch deck of the ac bench's netlist at tt), every node's common mode swung together between about 0.6 V and 1.7 V, with a period near 80 µs, and never settled. The differential voltages stayed at zero. Each integrator alone, with its input nodes held at vcm, settled, and so did nodes 1 and 2 together in the 50 kHz range, while nodes 1 and 2 together in the 10 kHz range oscillated the same way, so the loop runs between neighbouring nodes.
+
+A cell turns a common-mode move at its inputs into output current, because its sources follow its gates and every source carries the capacitance of the 40-segment rppd string, the input device's well and the tail cascode's drain. The charging current comes out of the feedback device, and the output mirror copies it into the next node, with the same sign on a crossed connection. That transadmittance is capacitive, so it stays the same in both ranges, while each node's CMFB pulls back with a fifth of its 50 kHz strength in the 10 kHz range. Node 1 and node 2 then drove each other.
+
+Two changes each stopped it in the two-node scratch deck: CMFB compensation capacitors five times larger, or 1 pF from each side of both nodes to ground. gmc_cmfb is shared with the third order, so the fix is a capacitor from each side of every node to vss in its integrator. With 0.25, 0.5 and 1 pF a side on all five nodes, the whole ladder in the 10 kHz range settled within 100 µs of rest in each run, at the same voltages. The integrators carry 0.5 pF a side (18.3 µm cap_cmim). The grounded capacitors add a quarter of their value to each node's differential capacitance, which the main capacitors take back.
+
+Note that the single-integrator loop benches cannot see this loop, because each holds the nodes that feed its integrator at vcm. The whole-ladder benches can, because every one of them checks after its operating point that each node's common mode is within 50 mV of vcm, which is how it was found (the ac bench at tt in the 10 kHz range stopped with node 1 at 0.51 V from vcm).
+
+## The range cell's currents
+
+Each PMOS unit of the first cut was sized at 0.9 of the bias unit's W/L for 0.6 µA, but behind its cascode it carried 0.633 µA (the third order's cascoded units show the same, design note on the buffer's budget), so the first cut drew 169.8 µA at tt in the 50 kHz range against 170 µA (ac bench at tt). The tail units are now 3.41 µm wide (5.12 µm for the always-on unit, which is 1.5 times longer), which gave 160.3 µA.
+
+With the tails trimmed, the output sources at 0.6 of the cmc diode's W/L delivered the mirrors' current only with the CMFB's diode at 0.658 µA, while its pairs balance near 0.70 µA, so every node sat 30 mV above vcm in the 50 kHz range and 40 mV in the 10 kHz range (ac bench at tt, with 50 mV allowed). The output sources are now 0.56 of the diode's W/L, and a scratch rerun of that deck put V1 within 0.9 mV of vcm in the 50 kHz range.
+
+## Operating points in 100 ns steps
+
+The third order finds its operating points by a transient from rest in steps of at most 50 ns, chosen because 100 ns steps stopped one of its mismatch samples. At 50 ns the operating points took most of every fifth-order run. The ac bench in each range with 100 ns steps in the 50 kHz range and 500 ns in the 10 kHz range gave the same cutoff, stopband and passband gain to seven digits as with 50 and 250 ns, in about a third of the time (85 s and 90 s against 257 s and 272 s, the latter under a heavier load). 500 ns steps later stopped a transient from rest in the 10 kHz range with a time step too small (a scratch deck at tt), so both ranges now use 100 ns. The shared trim search takes its steps and length from two variables that a deck may set, trim_op_step and trim_op_time, and keeps the third order's 50 ns and 150 µs when they are not set. The fifth order's search uses 100 ns and 150 µs.
+
+A transient from rest of the whole ladder at tt (a scratch deck of the ac bench's netlist, code 3) settled to 0.1 mV on every node's common mode and 0.1 µA on the supply within 191 µs in the 50 kHz range and 81 µs in the 10 kHz range, so the benches' own operating points run 250 µs and 200 µs. The 50 kHz range is the slower one, because vbp and vbn then drive the gates of every range unit as well. Note that 250 µs is 1.3 times the slowest settling, not the twice that the third order keeps.
+
+## Flicker noise of the 10 kHz range
+
+With plain units the 10 kHz range gave 184.4 µVrms from 100 Hz to 10 kHz at tt (ac bench), against 137.9 µVrms in the 50 kHz range, as design review F3 predicted. The gmnoise block bench (one gmc_gm_range with its outputs held, .noise of the output current referred to the input, each device's flicker and white parts read from the kit's PSP model) found the cell's input-referred 1/f corner at 3.33 kHz at tt and 3.77 kHz at ss_cold in the 10 kHz range, set by the output mirrors and feedback devices (7.1 kHz each), then the input loads, tails and output sources (1.1 to 1.3 kHz). The input pair set under 5 % of the flicker.
+
+Growing every always-on unit four times in area (twice the W and L of a range unit) and the feedback devices and mirrors sixteen times brought the cell's corner to 0.35 kHz at tt and 0.39 kHz at ss_cold, but it put 576 µm² of gate on each loop node da where 144 µm² had been. The cell's Gm then fell 3 dB at 1.1 MHz instead of 5.5 MHz in the 50 kHz range (gm bench at tt), code 3 moved from 51.4 to 56.2 kHz at tt in a scratch run of the ladder, and the trim search ran to code 5, where the operating point failed. The sizing that was kept grows the tails, loads and output sources by 1.5 in W and L and the feedback devices and mirrors by 2, with 230 µm² on da. It gave the tail a corner of 0.58 kHz and the load 0.55 kHz in the 10 kHz range at tt (gmnoise bench), and the ladder 136.9 µVrms in the 10 kHz range and 132.3 µVrms in the 50 kHz range at tt (ac bench), so the row is met with the corner near 1 kHz rather than 0.4 kHz.
+
+## Node 1's common-mode loop
+
+cmc of node 1 drives the output sources of five cells, two input cells, two termination cells and the cell fed from V2, and each output source is one always-on unit and four range units, 282 µm² of gate a side. With one gmc_cmfb the loop of node 1 kept 49.9° at tt in the 50 kHz range (cmfb bench), and the pole of its cmc diode set it. Two gmc_cmfb in parallel on node 1, which double the diode's transconductance on the same gates, give 57.4° (the same bench). They add 2 µA of supply.
+
+In the 10 kHz range the loops of nodes 1 and 5 start near −180°: the termination cells' positive common-mode feedback outweighs the CMFB, which carries a fifth of its 50 kHz transconductance, so each loop has a right-half-plane pole below 1 Hz, as the third order's loops had before its tail cascodes (the entry on the termination cells). The cmfb10 bench judges them from that start phase. Their margins at tt were 27.8° (node 1), 43.7° (node 2), 50.0° (nodes 3 and 4) and 44.3° (node 5) with one amplifier on node 1 (the cmfb10 loops, computed from that run's records). A pole near 20 kHz, which the 50 kHz range does not show, sets them. Scratch probes of node 1 alone (the bench's own deck cut to node 1) gave:
+
+| Node 1 | 50 kHz range (°) | 10 kHz range (°) |
+|---|---|---|
+| one gmc_cmfb, 0.5 pF a side to vss | 50.0 | 27.5 |
+| one gmc_cmfb, 2 pF a side | 51.8 | 34.1 |
+| two gmc_cmfb, 0.5 pF a side | 57.4 | 38.3 |
+| two gmc_cmfb, 2 pF a side | | 44.2 |
+| two gmc_cmfb, 4 pF a side | | 49.0 |
+
+The row cmfb_phase_margin_10k is therefore missed at tt, at 37.8° with two amplifiers on node 1 (cmfb10 bench), and stays in signoff/pending. The cause of the 20 kHz pole was not isolated.
+
+## The range change
+
+The rangechange bench runs a 1 kHz full-scale tone, toggles the range pin once and prints the settling of the output and of every node's common mode and the largest move of the four bias lines. At first ngspice stopped with a time step too small within a microsecond of the toggle, at tt in both directions, and named node inp, with the pin driven by a 100 ns edge straight from a source and with a 1 µs edge through 100 Ω. With the buffer of the centre-switch gates made slow (w=1u l=10u), the change from the 10 kHz range into the 50 kHz range ran through: the output settled 53.4 µs after the toggle and the common modes 41.4 µs after it, against 500 µs (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt --at low_range=1`). The bias lines moved by up to 507 mV (vbn), 1367 mV (vbnc), 385 mV (vbp) and 437 mV (vbpc) as the l=4u pass devices joined the range lines, which is the failure of design review F4, although the ladder recovered well within the row. The change into the 10 kHz range still stops at the toggle. The row stays in signoff/pending, and a join that keeps the bias lines still, with a weak device or a replica leg for each line, is the next step.
