@@ -140,8 +140,8 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
    * - F4
      - Joining a range line to its bias line in one step shares four units' gate charge onto it and can turn every cell off for microseconds.
      - moderate
-     - gmc_range joins each range line so that its bias line barely moves (design notes, range change).
-     - rangechange bench each way at tt in CI, with the bias lines' largest droop printed; at ss_cold and ff_hot in ``make ladder5-full``.
+     - Not built yet. gmc_range joins each range line through a pass device of w=0.5u l=4u, and at a change into the 50 kHz range the bias lines moved by up to 1.37 V (vbnc), although the ladder settled in 53.4 µs. A weak join or a replica leg for each line is listed in signoff/pending.
+     - rangechange bench each way at tt in CI, with the bias lines' largest move printed; at ss_cold and ff_hot in ``make ladder5-full``. The change into the 10 kHz range still stops the transient at the toggle (design notes).
    * - F5
      - Trim banks built to a 3.3 % step span only 1.23 against an RC spread of 1.49.
      - moderate
@@ -157,4 +157,8 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
      - serious
      - 0.5 pF from each side of every node to vss in its integrator. The single-integrator loop benches hold the neighbouring nodes, so they cannot see this loop.
      - the common-mode check of every whole-ladder bench in the 10 kHz range (it found the oscillation); the start-up and range-change rows.
-
+   * - F8
+     - In the 10 kHz range the common-mode loops of nodes 1 and 5 start near −180°, because the termination cells' positive common-mode feedback outweighs a CMFB of a fifth of its 50 kHz strength, and a pole near 20 kHz leaves node 1 27.8° of margin with one amplifier.
+     - serious
+     - Node 1 has two gmc_cmfb in parallel, which gives 57.4° in the 50 kHz range and 37.8° in the 10 kHz range at tt. The cause of the 20 kHz pole is not isolated, and the row stays in signoff/pending.
+     - cmfb and cmfb10 benches on single integrators in both ranges at the three corners.
