@@ -102,14 +102,15 @@ xtrim5 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=14.7u sw=1u
 * set the operating-point transient for the range
 * The 50 kHz range settles more slowly, because vbp and vbn then drive the
 * range units' gates too; the check below stops the run if a range line has not
-* joined its bias line. 250 ns steps failed at the first point in that range.
+* joined its bias line. 250 ns steps failed at the first point in that range,
+* and 100 ns steps at ss_cold for some of the integrators.
 let fixture_vec = fixture_range_param
 set fixture_range = $&fixture_vec
 if $fixture_range = 1
   set op_step = 250n
   set op_stop = 300u
 else
-  set op_step = 100n
+  set op_step = 50n
   set op_stop = 250u
 end
 echo "range: $fixture_range (1 for 10 kHz), operating point from a $op_stop transient"
