@@ -48,10 +48,10 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | stopband, attenuation at 150 kHz (dB) | ≥ 24 | 28.39 | 27.25 | 29.39 | met |
 | passband_gain at 1 kHz (dB) | ±0.5 | −0.018 | −0.017 | −0.019 | met |
 | thd, 400 mV peak at 5 kHz (dB) | ≤ −46 | −91.6 | −94.0 | −88.7 | met |
-| thd_mismatch, worst of 10 samples at tt (dB) | ≤ −46 | −63.8 | | | met |
+| thd_mismatch, worst of 10 samples at tt (dB) | ≤ −46 | −63.8 |  |  | met |
 | noise, 100 Hz to 50 kHz, .noise estimate (µVrms) | ≤ 150 | 128.3 | 127.6 | 124.1 | met |
-| supply_current (µA) | ≤ 80 | 72.2 | | | met |
-| function_typical, tone gain at tt (dB) | ±0.5 | −0.018 | | | met |
+| supply_current (µA) | ≤ 80 | 72.2 |  |  | met |
+| function_typical, tone gain at tt (dB) | ±0.5 | −0.018 |  |  | met |
 | function, tone gain (dB) | ±0.5 | −0.018 | −0.018 | −0.019 | met |
 | cmfb_phase_margin, worst node (°) | ≥ 50 | 68.9 | 69.6 | 67.5 | met |
 | gm_loop_phase_margin, worse of rest and peak (°) | ≥ 50 | 63.0 | 63.4 | 63.0 | met |
@@ -62,7 +62,7 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | buffer_current, gmc_buf alone (µA, project's own row) | ≤ 6 | 5.82 | 5.79 | 5.87 | met |
 | buffer_slew into the ADC switch and 2 pF (V/µs, project's own row) | ≥ 1 | 1.12 | 1.04 | 1.20 | met |
 | op_settle, settling from rest (µs, project's own row) | ≤ 100 | 66.9 | 60.3 | 73.0 | met |
-| offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | 8.89 | | | missed (listed) |
+| offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | 8.89 |  |  | missed (listed) |
 | gm_ratio, Gm·R/2 of one gmc_gm (project's own row) | 0.99 to 1.01 | 0.9989 | 0.9991 | 0.9987 | met |
 | model_cutoff, model against transistors (%) | ≤ 3 | 1.50 | 1.85 | 1.22 | met |
 | model_thd, 400 mV at 5 kHz, model (dB, stretch) | ≤ −55 | −104.0 | −108.5 | −99.1 | met |
@@ -98,11 +98,38 @@ The ports of gmc_ladder5 are those of gmc_ladder, with one more.
 |---|---|---|
 | range | input | 0 V for the 50 kHz range, vdd for the 10 kHz range, static |
 
-RESULTS5
+### Results of the fifth order
+
+The figures below come from the whole run `signoff run signoff/apu_gmc_ladder5.toml` made by `.ci/run` of commit ff9c1a8 in a fresh clone, on the schematics. Each bench found its trim code in the 50 kHz range at 27 °C and 3.3 V: 3 at tt, 1 at ss_cold and 7 at ff_hot, held in both ranges.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| cutoff, 50 kHz range (kHz) | 45 to 55 | 51.30 | 49.02 | 49.75 | met |
+| cutoff, 10 kHz range (kHz) | 9 to 11 | 10.271 | 9.799 | 9.987 | met |
+| stopband, attenuation at 150 kHz (dB) | ≥ 40 | 48.3 | 50.1 | 49.8 | met |
+| stopband, attenuation at 30 kHz (dB) | ≥ 40 | 48.2 | 50.1 | 49.6 | met |
+| passband gain at 1 kHz (dB) | ±0.5 | −0.019 | −0.018 | −0.020 | met |
+| passband gain at 200 Hz (dB) | ±0.5 | −0.018 | −0.017 | −0.020 | met |
+| noise, 100 Hz to 50 kHz, .noise estimate (µVrms) | ≤ 150 | 132.4 | 131.8 | 129.1 | met |
+| noise, 100 Hz to 10 kHz, .noise estimate (µVrms) | ≤ 150 | 136.9 | 136.5 | 132.9 | met |
+| supply current, 50 kHz range (µA) | ≤ 170 | 162.4 |  |  | met |
+| supply current, 10 kHz range (µA) | ≤ 55 | 49.8 |  |  | met |
+| THD, 400 mV peak at 5 kHz (dB) | ≤ −46 | −84.1 | −86.2 | −80.9 | met |
+| tone gain at 5 kHz (dB) | ±0.5 | −0.013 | −0.013 | −0.013 | met |
+| start-up after a 10 µs ramp, 50 kHz range (µs) | ≤ 100 | 71.4 | 67.0 | 74.0 | met |
+| CMFB phase margin, worst node, 50 kHz range (°) | ≥ 50 | 57.3 | 59.6 | 54.4 | met |
+| CMFB phase margin, worst node, 10 kHz range (°) | ≥ 50 | 37.8 | 41.5 | 33.4 | missed (listed) |
+| cell loop phase margin, 50 kHz range (°) | ≥ 50 | 70.0 | 70.3 | 69.8 | met |
+| cell loop phase margin, 10 kHz range (°) | ≥ 50 | 76.6 | 77.5 | 76.0 | met |
+| range change, settling after the toggle (µs) | ≤ 500 | see below |  |  | not measured into the 10 kHz range (listed) |
+
+The run ended SIGNOFF OPEN with the two rows of signoff/pending open. The common-mode loop of node 1 keeps only 33.4° to 41.5° in the 10 kHz range (design review F8). The range change from the 10 kHz range into the 50 kHz range settles in 53.4 µs at tt, but the transient of the change into the 10 kHz range stops at the toggle, so the row has no figure there, and the bias lines move by up to 1.37 V at the change (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt --at low_range=1`, commit ff9c1a8, design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails (a `signoff sim` of the patched first cut gave 16.5 kHz at tt).
+
+Tone and start-up in the 10 kHz range run in `make ladder5-full`, which has not been run whole. One run at tt on commit ff9c1a8 (`signoff sim crossings/ladder5_full.toml transient10 --corner tt --at low_range=1 --samples 0`) gave a THD of −82.2 dB for the 400 mV peak 1 kHz tone, a tone gain of −0.012 dB and a start-up of 37.4 µs, against −46 dB, ±0.5 dB and 500 µs. Ten mismatch samples of the 5 kHz THD at tt gave −67.6 dB at worst (`signoff sim crossings/ladder5_full.toml transient --corner tt --at low_range=0`, on the circuit before the second CMFB of node 1 and the balanced output sources).
 
 ## Release state
 
-Both configurations ended SIGNOFF PASS in the `.ci/run` of commit 76c285c, with gmc_int2 drawn and extracted and all three planted faults caught. signoff/pending holds one stretch row that the filter misses, offset_sigma (8.89 mV sigma against 3 mV, design review DR9), which gates nothing. `signoff run --release` has not been run.
+Both third-order configurations ended SIGNOFF PASS in the `.ci/run` of commit 76c285c, with gmc_int2 drawn and extracted and all three planted faults caught, and again in the `.ci/run` of commit ff9c1a8, where signoff/apu_gmc_ladder5.toml ended SIGNOFF OPEN on two listed rows of the fifth order. signoff/pending holds one stretch row that the filter misses, offset_sigma (8.89 mV sigma against 3 mV, design review DR9), which gates nothing. `signoff run --release` has not been run.
 
 ## Running it
 

@@ -367,3 +367,25 @@ The row cmfb_phase_margin_10k is therefore missed at tt, at 37.8° with two ampl
 ## The range change
 
 The rangechange bench runs a 1 kHz full-scale tone, toggles the range pin once and prints the settling of the output and of every node's common mode and the largest move of the four bias lines. At first ngspice stopped with a time step too small within a microsecond of the toggle, at tt in both directions, and named node inp, with the pin driven by a 100 ns edge straight from a source and with a 1 µs edge through 100 Ω. With the buffer of the centre-switch gates made slow (w=1u l=10u), the change from the 10 kHz range into the 50 kHz range ran through: the output settled 53.4 µs after the toggle and the common modes 41.4 µs after it, against 500 µs (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt --at low_range=1`). The bias lines moved by up to 507 mV (vbn), 1367 mV (vbnc), 385 mV (vbp) and 437 mV (vbpc) as the l=4u pass devices joined the range lines, which is the failure of design review F4, although the ladder recovered well within the row. The change into the 10 kHz range still stops at the toggle. The row stays in signoff/pending, and a join that keeps the bias lines still, with a weak device or a replica leg for each line, is the next step.
+
+A second gmc_range was built and run on a branch that had neither the common-mode capacitors nor the present range cell, and it is not merged. It drives each range line from a small replica of its bias diode for about 60 µs after a change into the 50 kHz range (cascode lines first, then tails, then loads), then closes weak joins, and in the 10 kHz range clamps each line to its rail at a small fraction of a unit's current, with no current at rest. On 14 cells with their outputs held, the bias lines then moved by at most 15.8 mV into the 50 kHz range and 7.9 mV into the 10 kHz range, against 605 and 182 mV with the first cut's joins (plain ngspice decks of that branch). In the whole ladder on that branch the change into the 10 kHz range ran through and settled in 545 µs at tt, set by common-mode ringing near 80 to 100 kHz that the common-mode capacitors of this part may remove, and the other way settled in 67 µs with vbpc still moving 642 mV, because every node's common mode sat near a rail for about 20 µs while the range units' currents changed. Those figures are from that branch, not from the present circuit.
+
+## CI time of the fifth order
+
+One ac bench of the fifth order, timed alone in each range before its configuration was written, took 85 s in the 50 kHz range and 90 s in the 10 kHz range at tt with 100 ns operating-point steps (`signoff sim`, two at once, entry above). The first cut's decks, one for each of ac, noise, tone and start-up, searched the trim code once each, so the response, noise and supply share one bench now, and the start-up and the tone another.
+
+The `.ci/run` of commit ff9c1a8 in a fresh clone with an empty HOME passed in 2758 s of wall time and 195.4 core-minutes (user plus sys) on 8 cores. Two more simulations of the design ran on the machine for most of that time, so both figures are high. The spec checks took 1353 s for the third order and 1039 s for the fifth, and the fifth order's faults check 186 s. The table gives each fifth-order bench's runs in that run, from the times of their run folders, with the load of the machine in them.
+
+| Bench | Runs | Minutes of all its runs |
+|---|---|---|
+| ac (response, noise, supply) | 6 | 43.3 |
+| transient (start-up and 5 kHz tone) | 3 | 28.4 |
+| cmfb (50 kHz range) | 3 | 18.9 |
+| cmfb10 (10 kHz range) | 3 | 6.5 |
+| cellloop | 6 | 18.7 |
+| rangechange | 2 | 9.8 |
+| faults (cutoff_10k at three corners) | 3 | about 9 |
+| fifth order in all | 26 | about 135 |
+
+The same way of counting gives the third order's spec check 164 core-minutes in that run, against the 92 of the whole `.ci/run` in the run that the design review names, so the load of the machine roughly doubled every figure. The fifth order's share of about 135 counted minutes is over the 80 core-minutes that the plan allows it, the 2758 s is over the 40 minutes, and the whole 195.4 core-minutes is within 200 only narrowly. A run on an otherwise idle machine has not been made, and the CI time stays in signoff/pending.
+
