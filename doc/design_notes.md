@@ -374,7 +374,7 @@ A second gmc_range was built and run on a branch that had neither the common-mod
 
 One ac bench of the fifth order, timed alone in each range before its configuration was written, took 85 s in the 50 kHz range and 90 s in the 10 kHz range at tt with 100 ns operating-point steps (`signoff sim`, two at once, entry above). The first cut's decks, one for each of ac, noise, tone and start-up, searched the trim code once each, so the response, noise and supply share one bench now, and the start-up and the tone another.
 
-The `.ci/run` of commit ff9c1a8 in a fresh clone with an empty HOME passed in 2758 s of wall time and 195.4 core-minutes (user plus sys) on 8 cores. Two more simulations of the design ran on the machine for most of that time, so both figures are high. The spec checks took 1353 s for the third order and 1039 s for the fifth, and the fifth order's faults check 186 s. The table gives each fifth-order bench's runs in that run, from the times of their run folders, with the load of the machine in them.
+The `.ci/run` of commit ff9c1a8 in a fresh clone with an empty HOME passed in 2758 s of wall time and 195.4 core-minutes (user plus sys) on 8 cores. Other simulations of the design ran on the machine for most of that time, so both figures are high. The spec checks took 1353 s for the third order and 1039 s for the fifth, and the fifth order's faults check 186 s. The table gives each fifth-order bench's runs in that run, from the times of their run folders, with the load of the machine in them.
 
 | Bench | Runs | Minutes of all its runs |
 |---|---|---|
@@ -387,5 +387,5 @@ The `.ci/run` of commit ff9c1a8 in a fresh clone with an empty HOME passed in 27
 | faults (cutoff_10k at three corners) | 3 | about 9 |
 | fifth order in all | 26 | about 135 |
 
-The same way of counting gives the third order's spec check 164 core-minutes in that run, against the 92 of the whole `.ci/run` in the run that the design review names, so the load of the machine roughly doubled every figure. The fifth order's share of about 135 counted minutes is over the 80 core-minutes that the plan allows it, the 2758 s is over the 40 minutes, and the whole 195.4 core-minutes is within 200 only narrowly. A run on an otherwise idle machine has not been made, and the CI time stays in signoff/pending.
+The same way of counting gives the third order's spec check 164 core-minutes in that run, against 92 core-minutes for a whole earlier `.ci/run` of the third order alone, so the load of the machine roughly doubled every figure. The fifth order's share of about 135 counted minutes is over the 80 core-minutes that the plan allows it, the 2758 s is over the 40 minutes, and the whole 195.4 core-minutes is within 200 only narrowly. A run on an otherwise idle machine has not been made, and the CI time stays in signoff/pending.
 
