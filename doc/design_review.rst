@@ -131,7 +131,7 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
      - The supply row of 160 µA equalled the hand count, while the third order came in 5 % above its own.
      - serious
      - The rows are at most 170 µA in the 50 kHz range and 55 µA in the 10 kHz range. The PMOS units of gmc_gm_range carried 5 % more than sized behind their cascodes, so the tails were narrowed.
-     - supply_current_50k and supply_current_10k (the ac bench at tt): 160.3 and 47.7 µA.
+     - supply_current_50k and supply_current_10k at tt: 162.4 and 49.8 µA (``.ci/run`` of commit ff9c1a8).
    * - F3
      - A unit keeps its 1/f corner in hertz while the 10 kHz range shrinks the band by five, so with the third order's devices the 10 kHz range passes 150 µVrms.
      - serious
@@ -146,12 +146,12 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
      - Trim banks built to a 3.3 % step span only 1.23 against an RC spread of 1.49.
      - moderate
      - Each node has its own bank, gmc_trim5, with a unit of 0.083 of the node's capacitance at code 0, as the third order's law.
-     - cutoff rows in both ranges: codes 3, 1 and 7 at tt, ss_cold and ff_hot, cutoffs 48.9 to 51.2 kHz and 9.78 to 10.25 kHz.
+     - cutoff rows in both ranges: codes 3, 1 and 7 at tt, ss_cold and ff_hot, cutoffs 49.02 to 51.30 kHz and 9.80 to 10.27 kHz (``.ci/run`` of commit ff9c1a8).
    * - F6
      - The fifth order has 3.6 dB of stopband margin at the worst cutoff, and the third order's allowance for feedthrough would take all of it.
      - moderate
-     - Feedthrough stays 50 dB down. At tt in the 50 kHz range the ideal response of the measured 51.2 kHz cutoff gives 46.7 dB at 150 kHz, and the transistors give 48.1 dB, so no feedthrough shows there.
-     - stopband rows in both ranges: 48.0 dB at worst at tt, 49.4 dB or more at ss_cold and ff_hot.
+     - Feedthrough stays 50 dB down. At tt in the 50 kHz range the ideal response of the measured 51.30 kHz cutoff gives 46.6 dB at 150 kHz, and the transistors give 48.3 dB, so no feedthrough shows there.
+     - stopband rows in both ranges: 48.2 dB at worst at tt, 49.6 dB or more at ss_cold and ff_hot (``.ci/run`` of commit ff9c1a8).
    * - F7
      - A cell turns a common-mode move at its inputs into output current through the capacitance of its sources. In the 10 kHz range each CMFB is five times weaker, and the common mode of neighbouring nodes fed each other into an oscillation of 0.6 to 1.7 V.
      - serious
@@ -160,5 +160,5 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
    * - F8
      - In the 10 kHz range the common-mode loops of nodes 1 and 5 start near −180°, because the termination cells' positive common-mode feedback outweighs a CMFB of a fifth of its 50 kHz strength, and a pole near 20 kHz leaves node 1 27.8° of margin with one amplifier.
      - serious
-     - Node 1 has two gmc_cmfb in parallel, which gives 57.4° in the 50 kHz range and 37.8° in the 10 kHz range at tt. The cause of the 20 kHz pole is not isolated, and the row stays in signoff/pending.
+     - Node 1 has two gmc_cmfb in parallel, which gives 57.3° in the 50 kHz range and 37.8° in the 10 kHz range at tt (``.ci/run`` of commit ff9c1a8; 54.4° and 33.4° at ff_hot). The cause of the 20 kHz pole is not isolated, and the row stays in signoff/pending.
      - cmfb and cmfb10 benches on single integrators in both ranges at the three corners.

@@ -332,13 +332,13 @@ Note that the single-integrator loop benches cannot see this loop, because each 
 
 ## The range cell's currents
 
-Each PMOS unit of the first cut was sized at 0.9 of the bias unit's W/L for 0.6 µA, but behind its cascode it carried 0.633 µA (the third order's cascoded units show the same, design note on the buffer's budget), so the first cut drew 169.8 µA at tt in the 50 kHz range against 170 µA (ac bench at tt). The tail units are now 3.41 µm wide (5.12 µm for the always-on unit, which is 1.5 times longer), which gave 160.3 µA.
+Each PMOS unit of the first cut was sized at 0.9 of the bias unit's W/L for 0.6 µA, but behind its cascode it carried 0.633 µA (the third order's cascoded units show the same, design note on the buffer's budget), so the first cut drew 169.8 µA at tt in the 50 kHz range against 170 µA (ac bench at tt). The tail units are now 3.41 µm wide (5.12 µm for the always-on unit, which is 1.5 times longer), which gave 160.3 µA (ac bench at tt), and 162.4 µA once node 1 had its second CMFB amplifier (`.ci/run` of commit ff9c1a8).
 
 With the tails trimmed, the output sources at 0.6 of the cmc diode's W/L delivered the mirrors' current only with the CMFB's diode at 0.658 µA, while its pairs balance near 0.70 µA, so every node sat 30 mV above vcm in the 50 kHz range and 40 mV in the 10 kHz range (ac bench at tt, with 50 mV allowed). The output sources are now 0.56 of the diode's W/L, and a scratch rerun of that deck put V1 within 0.9 mV of vcm in the 50 kHz range.
 
 ## Operating points in 100 ns steps
 
-The third order finds its operating points by a transient from rest in steps of at most 50 ns, chosen because 100 ns steps stopped one of its mismatch samples. At 50 ns the operating points took most of every fifth-order run. The ac bench in each range with 100 ns steps in the 50 kHz range and 500 ns in the 10 kHz range gave the same cutoff, stopband and passband gain to seven digits as with 50 and 250 ns, in about a third of the time (85 s and 90 s against 257 s and 272 s, the latter under a heavier load). 500 ns steps later stopped a transient from rest in the 10 kHz range with a time step too small (a scratch deck at tt), so both ranges now use 100 ns. The shared trim search takes its steps and length from two variables that a deck may set, trim_op_step and trim_op_time, and keeps the third order's 50 ns and 150 µs when they are not set. The fifth order's search uses 100 ns and 150 µs.
+The third order finds its operating points by a transient from rest in steps of at most 50 ns, chosen because 100 ns steps stopped one of its mismatch samples. At 50 ns the operating points took most of every fifth-order run. The ac bench in each range with 100 ns steps in the 50 kHz range and 500 ns in the 10 kHz range gave the same cutoff, stopband and passband gain to seven digits as with 50 and 250 ns, in about a third of the time (85 s and 90 s against 257 s and 272 s, the latter under a heavier load). 500 ns steps later stopped a transient from rest in the 10 kHz range with a time step too small (a scratch deck at tt), so both ranges now use 100 ns. The shared trim search takes its steps and length from two variables that a deck may set, trim_op_step and trim_op_time, and keeps the third order's 50 ns and 150 µs when they are not set. The fifth order's search uses 100 ns and 150 µs. The loop benches' fixture of one integrator uses 50 ns in the 50 kHz range, because with 100 ns its operating point failed at ss_cold for some of the integrators (cmfb bench in a whole run of the configuration).
 
 A transient from rest of the whole ladder at tt (a scratch deck of the ac bench's netlist, code 3) settled to 0.1 mV on every node's common mode and 0.1 µA on the supply within 191 µs in the 50 kHz range and 81 µs in the 10 kHz range, so the benches' own operating points run 250 µs and 200 µs. The 50 kHz range is the slower one, because vbp and vbn then drive the gates of every range unit as well. Note that 250 µs is 1.3 times the slowest settling, not the twice that the third order keeps.
 
