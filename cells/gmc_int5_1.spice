@@ -16,8 +16,15 @@ xg21 v2p v2n v1n v1p cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss 
 xcmfb v1p v1n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 xcmfb2 v1p v1n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
+* compensate the common-mode loop
+* The output sources carry a fifth of their current in the 10 kHz range, where
+* the amplifiers' own Miller capacitors alone left 38 degrees at tt. The main
+* capacitor gives back the 0.5 pF that these add across the node.
+xcc1p v1p cmc_amp cap_cmim w=26u l=26u ; 1.0 pF, doubles the two amplifiers' own 1 pF a side
+xcc1n v1n cmc_amp cap_cmim w=26u l=26u ; matches xcc1p
+
 * main capacitor, floating
-xc1 v1p v1n cap_cmim w=70u l=70u ; 7.35 pF, node 1 at half the prototype's voltage takes twice g1
+xc1 v1p v1n cap_cmim w=67.6u l=67.6u ; 6.85 pF, node 1 at half the prototype's voltage takes twice g1
 
 * common-mode capacitors
 * The rppd string and the input wells of every cell load its sources, so a

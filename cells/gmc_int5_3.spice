@@ -10,8 +10,15 @@ xg43 v4p v4n v3n v3p cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss 
 * common mode of node 3
 xcmfb v3p v3n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
+* compensate the common-mode loop
+* The output sources carry a fifth of their current in the 10 kHz range, where
+* the amplifier's own Miller capacitors alone left 50 degrees at tt. The main
+* capacitor gives back the 0.25 pF that these add across the node.
+xcc3p v3p cmc_amp cap_cmim w=18.3u l=18.3u ; 0.5 pF, doubles the amplifier's own 0.5 pF a side
+xcc3n v3n cmc_amp cap_cmim w=18.3u l=18.3u ; matches xcc3p
+
 * main capacitor, floating
-xc3 v3p v3n cap_cmim w=90.7u l=90.7u ; 12.3 pF for g3 = 2
+xc3 v3p v3n cap_cmim w=89.6u l=89.6u ; 12.05 pF for g3 = 2
 
 * common-mode capacitors
 * The rppd string and the input wells of every cell load its sources, so a

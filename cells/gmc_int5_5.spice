@@ -10,8 +10,15 @@ xgt5 v5p v5n v5n v5p cmc rs vbn vbnc vbp vbpc vbn_r vbnc_r vbp_r vbpc_r vdd vss 
 * common mode of node 5
 xcmfb v5p v5n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
+* compensate the common-mode loop
+* The output sources carry a fifth of their current in the 10 kHz range, where
+* the amplifier's own Miller capacitors alone left 44 degrees at tt. The main
+* capacitor gives back the 0.25 pF that these add across the node.
+xcc5p v5p cmc_amp cap_cmim w=18.3u l=18.3u ; 0.5 pF, doubles the amplifier's own 0.5 pF a side
+xcc5n v5n cmc_amp cap_cmim w=18.3u l=18.3u ; matches xcc5p
+
 * main capacitor, floating
-xc5 v5p v5n cap_cmim w=48.6u l=48.6u ; 3.54 pF for g5 = 0.618, the buffer input adds little
+xc5 v5p v5n cap_cmim w=46.8u l=46.8u ; 3.29 pF for g5 = 0.618, the buffer input adds little
 
 * common-mode capacitors
 * The rppd string and the input wells of every cell load its sources, so a
