@@ -366,7 +366,7 @@ With two amplifiers on node 1 the row cmfb_phase_margin_10k was missed at tt, at
 
 The loop has the same shape in both ranges, which the 50 kHz figures above did not show. Above its first pole the loop falls at 20 dB a decade, bends down near 20 to 30 kHz, and recovers above about 300 kHz, where the amplifier's Miller capacitors (0.5 pF from each output to cmc) lead the phase. At tt its phase was −112° at 25 kHz in the 50 kHz range and −117° in the 10 kHz range (node 1, cmfb and cmfb10 records of main 067891f). In the 50 kHz range the loop crosses near 730 kHz, above that recovery. In the 10 kHz range the output sources carry a fifth of their current, the loop crosses near 185 kHz, and the phase is at its lowest there (−143° at 160 kHz). The grounded capacitors of the table lower the crossover further into that dip and help little.
 
-A second Miller capacitor of the amplifier's own value, from each side of the node to cmc_amp in the integrator, moves the phase lead down by half, since gmc_cmfb is shared with the third order. In scratch probes of single nodes at tt in the 10 kHz range, 0.5 pF a side gave 51.3° on node 1, 61.8° on node 2 and 63.8° on node 5, and 1 pF a side on node 1 gave 60.3°. Every node now has a second pair (1 pF a side on node 1, 0.5 pF on the others). The pair adds half its value across the node, so each main capacitor is smaller by that much (node 1 6.85 pF, nodes 2 and 4 9.66 pF, node 3 12.05 pF, node 5 3.29 pF). With them the worst node (node 1) keeps 60.3° at tt, 63.4° at ss_cold and 56.6° at ff_hot in the 10 kHz range (cmfb10), and 66.8°, 68.0° and 65.6° in the 50 kHz range (cmfb), where it had 57.3°, 59.6° and 54.4° (`signoff sim` of each bench at each corner on commit COMMIT). The cutoff at tt moved from 51.30 to 51.41 kHz at the same code 3, and the noise and supply current did not move (ac bench at tt in both ranges, the same commit).
+A second Miller capacitor of the amplifier's own value, from each side of the node to cmc_amp in the integrator, moves the phase lead down by half, since gmc_cmfb is shared with the third order. In scratch probes of single nodes at tt in the 10 kHz range, 0.5 pF a side gave 51.3° on node 1, 61.8° on node 2 and 63.8° on node 5, and 1 pF a side on node 1 gave 60.3°. Every node now has a second pair (1 pF a side on node 1, 0.5 pF on the others). The pair adds half its value across the node, so each main capacitor is smaller by that much (node 1 6.85 pF, nodes 2 and 4 9.66 pF, node 3 12.05 pF, node 5 3.29 pF). With them the worst node (node 1) keeps 60.3° at tt, 63.4° at ss_cold and 56.6° at ff_hot in the 10 kHz range (cmfb10), and 66.8°, 68.0° and 65.6° in the 50 kHz range (cmfb), where it had 57.3°, 59.6° and 54.4° (`signoff sim` of each bench at each corner with the cells of commit 6c5b9e6). The cutoff at tt moved from 51.30 to 51.41 kHz at the same code 3, and the noise and supply current did not move (ac bench at tt in both ranges, the same commit).
 
 ## The range change
 
