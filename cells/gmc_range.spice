@@ -11,12 +11,33 @@ xi2n rs rb vss vss sg13_hv_nmos w=0.5u l=60u ; as xi2p
 * st rests at vdd in the 10 kHz range and falls at about half a load unit's
 * current once rb rises, so the legs run for about 130 us and no current flows
 * at rest.
-* Its capacitor goes to vdd, so st also starts high when the supply comes up
-* in the 50 kHz range and the lines come up through the legs.
+* Its capacitor goes to vss, so st starts low when the supply comes up in the
+* 50 kHz range: the legs then stay off and the power-on joins below bring the
+* lines up with their bias lines.
 xtp st rb vdd vdd sg13_hv_pmos w=1u l=0.45u ; resets st in the 10 kHz range
 xtn st rb tn vss sg13_hv_nmos w=1u l=0.45u ; starts the ramp
 xts tn vbn vss vss sg13_hv_nmos w=0.5u l=30u ; 0.11 uA, long enough for the slow tail leg
-xtc vdd st cap_cmim w=58u l=58u ; 5.0 pF
+xtc st vss cap_cmim w=58u l=58u ; 5.0 pF
+
+* join the lines strongly while the supply comes up in the 50 kHz range
+* por follows vdd up through its capacitor and falls at about half a load
+* unit's current once vbn is up, so the joins hold for some 140 us after a
+* supply ramp and open with the lines already at their bias levels. por rests
+* at vss, so a range change never closes them; rb keeps them open in the
+* 10 kHz range. Through the replica legs alone the lines came up in 127 us
+* and the start-up missed its 100 us.
+xpr vdd por cap_cmim w=44.7u l=44.7u ; 3.0 pF, with xps holds the joins until the bias lines are up
+xps por vbn vss vss sg13_hv_nmos w=0.5u l=30u ; 0.11 uA, as xts
+xq1p por_b por vdd vdd sg13_hv_pmos w=0.5u l=5u ; weak, little crowbar current while por ramps
+xq2p por_b rb vdd vdd sg13_hv_pmos w=0.5u l=5u ; as xq1p
+xq1n por_b por q1 vss sg13_hv_nmos w=1u l=0.45u ; minimum size
+xq2n q1 rb vss vss sg13_hv_nmos w=1u l=0.45u ; minimum size
+xq3p por_j por_b vdd vdd sg13_hv_pmos w=1u l=0.45u ; minimum size
+xq3n por_j por_b vss vss sg13_hv_nmos w=0.5u l=0.45u ; minimum size
+xsn vbn por_j vbn_r vss sg13_hv_nmos w=0.5u l=4u ; the first cut's joins, which settled the lines within 0.2 mV from rest
+xsnc vbnc por_j vbnc_r vss sg13_hv_nmos w=0.5u l=4u ; as xsn
+xsp vbp por_b vbp_r vdd sg13_hv_pmos w=0.5u l=4u ; as xsn
+xspc vbpc por_b vbpc_r vdd sg13_hv_pmos w=0.5u l=4u ; as xsn
 
 * run the legs while st is high in the 50 kHz range
 * The NAND's long devices limit the current while st ramps through it. The
