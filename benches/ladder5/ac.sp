@@ -1,7 +1,7 @@
 * ac response, output noise and supply current of the fifth-order filter in either range
 * One bench holds all three so that they share one trim search.
 .param f_nominal = {50e3/(1 + 4*low_range)}
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5
 vinn inns 0 dc 1.2 ac -0.5
 rinp inps inp 10k

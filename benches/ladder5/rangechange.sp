@@ -2,7 +2,7 @@
 .param f_tone = 1k
 .param t_toggle = {0.4m + 0.6m*low_range} t_end = {t_toggle + 1.7m} t_fit = {t_end - 1m}
 .param range_start = {vdd*low_range} range_end = {vdd*(1 - low_range)}
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5 sin(1.2 0.2 {f_tone})
 vinn inns 0 dc 1.2 ac -0.5 sin(1.2 -0.2 {f_tone})
 rinp inps inp 10k

@@ -10,7 +10,22 @@
 .include cells/gmc_int5_5.spice
 .param trim_b2=0 trim_b1=1 trim_b0=1 v2_peak=0 node=1
 
+* supply
+* In the 50 kHz range the source feeds vdd through the supply filter of the
+* whole-ladder benches (benches/ladder5/include/ladder5.sp), so that the
+* operating-point transient does not step vdd at its first point; straight
+* from the source that point ran off to NaN at ss_cold with the present range
+* cell. In the 10 kHz range the filter stopped that point at tt and ff_hot, and
+* the source drives vdd straight (design notes, the operating point from rest
+* in the 10 kHz range).
+.if (low_range == 0)
+vsup vsupply 0 {vdd}
+lsup vsupply vdd 10m
+rsup vsupply vdd 100
+csup vdd 0 10n
+.else
 vsup vdd 0 {vdd}
+.endif
 
 * bias tree and range lines
 iref vdd iref 1u
@@ -103,7 +118,8 @@ xtrim5 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=14.7u sw=1u
 * The 50 kHz range settles more slowly, because vbp and vbn then drive the
 * range units' gates too; the check below stops the run if a range line has not
 * joined its bias line. 250 ns steps failed at the first point in that range,
-* and 100 ns steps at ss_cold for some of the integrators.
+* and 100 ns steps at ss_cold for some of the integrators. Through the supply
+* filter 150 us gave the same margins as 250 us from the source at tt.
 let fixture_vec = fixture_range_param
 set fixture_range = $&fixture_vec
 if $fixture_range = 1
@@ -111,7 +127,7 @@ if $fixture_range = 1
   set op_stop = 300u
 else
   set op_step = 50n
-  set op_stop = 250u
+  set op_stop = 150u
 end
 echo "range: $fixture_range (1 for 10 kHz), operating point from a $op_stop transient"
 

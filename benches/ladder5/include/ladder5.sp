@@ -26,6 +26,18 @@ rt0 t0s trim0 10k
 erange ranges 0 vdd 0 {low_range}
 rrange ranges range 10k
 
+* supply filter between the deck's source on vsupply and the filter's vdd
+* Every operating point comes from a transient that starts with every node at
+* 0 V. Straight from the source, vdd stepped to its full value at the first
+* time point, and in the 10 kHz range that point ran off to NaN for some step
+* sizes, benches and corners. Through this filter vdd rises over about 1 us.
+* The inductor is a short at every operating point, so vdd equals the source
+* there; in the small-signal analyses vdd sees at most 100 ohm to the source,
+* and the fully differential filter draws next to no signal current from it.
+lsup vsupply vdd 10m
+rsup vsupply vdd 100
+csup vdd 0 10n
+
 xdut inp inn outp outn vcm iref trim2 trim1 trim0 range vdd 0 gmc_ladder5
 
 * ADC sampling capacitors, 2 pF a side

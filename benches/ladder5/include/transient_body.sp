@@ -5,7 +5,7 @@
 * search: the supply holds at vdd while the code is searched, then ramps
 * from 0 V for the start-up, and the tone runs last from a fresh operating point.
 .param hold=1 tone_on=0
-vsup vdd 0 pwl(0 {hold*vdd} 10u {vdd})
+vsup vsupply 0 pwl(0 {hold*vdd} 10u {vdd})
 vinp inps 0 dc 1.2 ac 0.5 sin(1.2 {0.2*tone_on} {f_tone})
 vinn inns 0 dc 1.2 ac -0.5 sin(1.2 {-0.2*tone_on} {f_tone})
 rinp inps inp 10k
@@ -34,11 +34,7 @@ let tone_step = tone_period/400
 let tone_stop = 6*tone_period
 set tone_step = $&tone_step
 set tone_stop = $&tone_stop
-set op_step = 100n
-set op_time = 250u
-if $bench_range = 1
-  set op_time = 200u
-end
+* op_step and op_time come from trim5.sp
 alterparam hold=0
 reset
 optran 0 0 0 $op_step $op_time 0

@@ -81,13 +81,14 @@ gmc_ladder5 is the fifth-order Butterworth version of the same filter, with a st
                          ▲ ◄───────   ◄──    ◄──    ◄──    │
                          └[2 cells] termination           [cell] termination
     gmc_int5_1 to gmc_int5_5: the cells into each node, its gmc_cmfb (two on node 1), its main
-    capacitor and 0.5 pF from each side to vss; gmc_trim5 on every node, sized to it
+    capacitor, 0.5 pF from each side to vss and a second Miller pair to cmc_amp; gmc_trim5
+    on every node, sized to it
     gmc_range: the range pin's buffer and the range lines vbp_r, vbpc_r, vbn_r, vbnc_r
 
 | Block | File | Contents |
 |---|---|---|
 | gmc_gm_range | cells/gmc_gm_range.spice | the range-switched transconductor, 10 µA in the 50 kHz range and 2 µA in the 10 kHz range |
-| gmc_range | cells/gmc_range.spice | the range pin's buffer and the four range lines, joined to their bias lines in the 50 kHz range |
+| gmc_range | cells/gmc_range.spice | the range pin's buffer and the four range lines: after a change into the 50 kHz range a replica leg drives each line for about 130 µs, then a weak join holds it; in the 10 kHz range a slowly ramped clamp pulls it off; at power-up a timer joins the lines strongly |
 | gmc_trim5 | cells/gmc_trim5.spice | gmc_trim with its unit and switches sized by two parameters for each node |
 | gmc_int5_1 to gmc_int5_5 | cells/gmc_int5_1.spice and so on | the five integrators, each with cmc_amp and cmc as ports |
 | gmc_ladder5 | cells/gmc_ladder5.spice | the whole fifth-order filter |

@@ -370,9 +370,42 @@ A second Miller capacitor of the amplifier's own value, from each side of the no
 
 ## The range change
 
-The rangechange bench runs a 1 kHz full-scale tone, toggles the range pin once and prints the settling of the output and of every node's common mode and the largest move of the four bias lines. At first ngspice stopped with a time step too small within a microsecond of the toggle, at tt in both directions, and named node inp, with the pin driven by a 100 ns edge straight from a source and with a 1 µs edge through 100 Ω. With the buffer of the centre-switch gates made slow (w=1u l=10u), the change from the 10 kHz range into the 50 kHz range ran through: the output settled 53.4 µs after the toggle and the common modes 41.4 µs after it, against 500 µs (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt --at low_range=1`). The bias lines moved by up to 507 mV (vbn), 1367 mV (vbnc), 385 mV (vbp) and 437 mV (vbpc) as the l=4u pass devices joined the range lines, which is the failure of design review F4, although the ladder recovered well within the row. The change into the 10 kHz range still stops at the toggle. The row stays in signoff/pending, and a join that keeps the bias lines still, with a weak device or a replica leg for each line, is the next step.
+The rangechange bench runs a 1 kHz full-scale tone, toggles the range pin once and prints the settling of the output and of every node's common mode and the largest move of the four bias lines. At first ngspice stopped with a time step too small within a microsecond of the toggle, at tt in both directions, and named node inp, with the pin driven by a 100 ns edge straight from a source and with a 1 µs edge through 100 Ω. With the buffer of the centre-switch gates made slow (w=1u l=10u), the change from the 10 kHz range into the 50 kHz range ran through and settled in 53.4 µs at tt, but the bias lines moved by up to 507 mV (vbn), 1367 mV (vbnc), 385 mV (vbp) and 437 mV (vbpc) as the l=4u pass devices joined the range lines, which is the failure of design review F4, and the change into the 10 kHz range still stopped at the toggle (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt`, commit ff9c1a8).
 
-A second gmc_range was built and run on a branch that had neither the common-mode capacitors nor the present range cell, and it is not merged. It drives each range line from a small replica of its bias diode for about 60 µs after a change into the 50 kHz range (cascode lines first, then tails, then loads), then closes weak joins, and in the 10 kHz range clamps each line to its rail at a small fraction of a unit's current, with no current at rest. On 14 cells with their outputs held, the bias lines then moved by at most 15.8 mV into the 50 kHz range and 7.9 mV into the 10 kHz range, against 605 and 182 mV with the first cut's joins (plain ngspice decks of that branch). In the whole ladder on that branch the change into the 10 kHz range ran through and settled in 545 µs at tt, set by common-mode ringing near 80 to 100 kHz that the common-mode capacitors of this part may remove, and the other way settled in 67 µs with vbpc still moving 642 mV, because every node's common mode sat near a rail for about 20 µs while the range units' currents changed. Those figures are from that branch, not from the present circuit.
+Cause: a pass device switched by the range pin shares the gate charge of four units of every cell (some 20 pF a line) with its bias line in one step, and in the other direction the rails pulled the range units off at full strength, so every cell's currents jumped at once and each node's common mode ran to a rail faster than its CMFB could follow; the solver stopped on that jump.
+
+Fix: gmc_range now changes the range lines at a small fraction of a unit's current in both directions and never joins them to the bias lines with any charge to share. After a change into the 50 kHz range, a replica leg of each bias diode drives its range line for about 130 µs (the feedback cascode line vbnc_r and the tail line vbp_r at once, the load line vbn_r about 12 µs and the output-source cascode line vbpc_r about 15 µs later, so the loads never outrun the tails), the legs let go at the replica level, and weak joins (about 0.5 to 4 µS, well below each bias diode's gm) hold the lines at rest. After a change into the 10 kHz range the joins open within 4 µs, and each line is pulled to its off rail through a current-limited clamp whose gate is ramped by a small bias current, the loads first, then the tails, then the cascode lines. No current flows in either range at rest. The centre-switch buffer is slower still (l=30u and 60u), about 1 µs edges.
+
+With that cell the range change at full signal settled at tt in 108.0 µs into the 10 kHz range (output 108.0 µs, common mode 39.0 µs) and in 91.9 µs into the 50 kHz range (output 55.4 µs, common mode 91.9 µs), against 500 µs, and the bias lines moved by at most 23.6 mV (vbpc) and 14.7 mV (vbpc) (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt --at low_range=0` and `=1` with the cells of commit cd745bc). At the end of each run the range lines sat within 0.5 mV of their bias lines in the 50 kHz range and at their rails in the 10 kHz range.
+
+At the other corners, in single runs of the range_change_corners row of `make ladder5-full` (`signoff sim crossings/ladder5_full.toml rangechange --corner CORNER --at low_range=RANGE`, the same cells), the change settled at ff_hot in 213.0 µs into the 10 kHz range and 87.1 µs into the 50 kHz range (benches before the supply filter of the next entry but one), and at ss_cold in 146.0 µs into the 50 kHz range (with the filter). At ss_cold the change into the 10 kHz range stopped with a time step too small at the toggle, 0.39 µs into the pin's 1 µs edge, with the step supply and with the filter alike, so that row is not met there and stays in signoff/pending under ladder5_full.
+
+## The start-up missed its 100 µs through the replica legs
+
+The replica-leg cell first brought the range lines up at power-up through the same legs, with the timer's capacitor to vdd so that it started high. The legs carry 0.04 to 0.4 µA, so vbn_r reached 0.96 V only at 100 µs, every node's common mode stayed more than 100 mV off vcm until about 90 µs, and the start-up in the 50 kHz range took 126.6 µs against 100 µs (transient bench at tt, commit 0aec534). With the timer's capacitor to vss, and only the weak joins at power-up, the common mode was still 1.2 V off at 200 µs (a scratch rerun of that bench's deck). The cell now has a power-on timer: a node por that follows vdd up through 3 pF and falls at 0.11 µA once vbn is up, which closes four l=4u joins, the first cut's, for some 140 µs after a supply ramp in the 50 kHz range only. The timer's capacitor of st goes to vss, so the legs stay off at power-up. por rests at vss, so a range change never closes those joins. The start-up then took 76.7 µs at tt in the 50 kHz range (71.4 µs with the first cut's joins), and 65.6 µs in the 10 kHz range against 500 µs (transient and transient10 benches at tt, commit cd745bc), and the range change gave the figures above.
+
+## The operating point from rest in the 10 kHz range
+
+With the replica-leg range cell, the operating-point transient from rest stopped at its first time point at ss_cold in the 10 kHz range, with every node at NaN, in the ac bench, the tone of transient10 and the rangechange bench (`signoff sim` of each at ss_cold with low_range=1, commit cd745bc), while the same benches ran at tt and ff_hot. Scratch decks of that operating point (the transient10 deck at ss_cold cut to its tone's operating point) gave:
+
+| Range cell in the deck | 20 ns | 50 ns | 100 ns | 200 ns |
+|---|---|---|---|---|
+| replica legs and power-on joins (commit cd745bc) | stopped | ran | stopped | ran |
+| the same with its clamp gates' capacitors to the other rail | stopped | ran | stopped | ran |
+| the same without its join gates and weak joins | stopped | ran | ran | ran |
+| the first cut's pass-device cell (commit 361665f) | stopped | ran | ran | ran |
+
+So the first step from rest is fragile in the 10 kHz range whatever the range cell holds, and the new cell only moved the 100 ns step onto a failing point. Cause: the transient starts from every node at 0 V with the supply at full value, so at the first time point vdd steps from 0 V to its full value under every device at once, and ngspice does not limit the Newton steps of the kit's OSDI devices, so the first iterates can run off to where the models give NaN (the entry on Newton from rest above; a warning of the rppd model on a segment of one input cell's chain came with some of the failures). Raising itl4 to 100, shunts of 0.1, 1 and 10 nS a node instead of 1 pS, 1 and 10 fF from every node to ground (cshunt), gmin of 0.1 nS, trapezoidal integration, the KLU solver, optran's supply ramp (its sixth argument at 10 and 20 µs, with a constant supply source as well) and a reference current that cannot drive its node above vdd all still stopped at 100 ns.
+
+Three bench-side ways round it were tried and dropped, because each failed somewhere else:
+
+- 50 ns steps in the 10 kHz range ran the ac bench at all three corners and the tone at ss_cold, but stopped the rangechange bench's operating point at tt, which ran at 100 ns.
+- Gmin and source stepping before the transient (`optran 0 1 1`), both of which failed and left the transient their last state, ran the rangechange bench at tt but not the ac bench at ss_cold.
+- A retry inside the deck over 100, 200 and 50 ns steps ran the ac bench at ss_cold through at 50 ns, with a cutoff of 9.823 kHz, but `signoff sim` counted the run as failed from the failed attempts' error lines, so a deck takes one step size.
+
+Fix: the benches' source now feeds vdd through a supply filter in benches/ladder5/include/ladder5.sp, 10 mH in parallel with 100 Ω from the source and 10 nF from vdd to ground, so that in the operating-point transient vdd rises over about 1 µs instead of stepping at the first time point. The inductor is a short at every operating point. With it every failing case above ran at 100 ns: the ac bench in the 10 kHz range at tt, ss_cold and ff_hot (cutoffs 10.293, 9.823 and 10.004 kHz, as from the step supply to four digits), the rangechange bench at tt each way (91.8 and 107.9 µs), the tone and start-up of transient10 at ss_cold (−84.2 dB, 70.8 µs) and the transient bench at tt (start-up 77.4 µs against 76.7 µs from the step supply) (`signoff sim` of each bench with the cells of commit cd745bc). The supply current in the 10 kHz range at tt came out 49.43 µA against 49.79 µA from the step supply; it is read at the end of the 200 µs operating-point transient, so the two starts leave that transient 0.36 µA apart. The loop benches' single-integrator fixture showed the same fragility the other way round. From the step supply, with the present cells, cmfb at ss_cold in the 50 kHz range stopped at its first time point on every node, while cmfb10 and cellloop ran at all three corners in the 10 kHz range (60.33°, 63.37° and 56.57°; 76.58°, 77.45° and 76.06° at tt, ss_cold and ff_hot). Through the supply filter, cmfb and cellloop ran at all three corners in the 50 kHz range (66.96°, 68.09° and 65.67°; 70.00°, 70.29° and 69.78°), but cmfb10 and cellloop stopped at tt and ff_hot in the 10 kHz range (`signoff sim` of each, the same cells). So the fixture feeds vdd through the filter in the 50 kHz range only, with the operating-point transient there cut from 250 to 150 µs, which gave the same margins at tt (66.96° for cmfb, 70.00° against 70.01° for cellloop) and whose range-line check still stops a run where a line has not joined its bias line.
+
+None of this removes the cause: a change anywhere in the circuit or the benches can move a first time point onto a failing one again, and the whole run of the configuration is where that shows.
 
 ## CI time of the fifth order
 
