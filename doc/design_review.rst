@@ -126,12 +126,12 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
      - Every fifth-order bench at every corner in both ranges would take about 400 core-minutes, five times the fifth order's share of CI.
      - serious
      - CI runs the rows of the architecture's CI column. The response, noise and supply share one bench and one trim search, and so do the start-up and the tone. Operating points take 100 ns steps. The rest runs in ``make ladder5-full``.
-     - the table of core-minutes per bench in the design notes, and the timed ``.ci/run`` in a fresh clone.
+     - the table of core-minutes per bench in the design notes, and the timed ``.ci/run`` of commit 4ab61a6 in a fresh clone: 30.3 minutes and 180.8 core-minutes in all, about 89 of them the fifth order's, which is over its 80 and stays in signoff/pending.
    * - F2
      - The supply row of 160 µA equalled the hand count, while the third order came in 5 % above its own.
      - serious
      - The rows are at most 170 µA in the 50 kHz range and 55 µA in the 10 kHz range. The PMOS units of gmc_gm_range carried 5 % more than sized behind their cascodes, so the tails were narrowed.
-     - supply_current_50k and supply_current_10k at tt: 162.4 and 49.8 µA (``.ci/run`` of commit ff9c1a8).
+     - supply_current_50k and supply_current_10k at tt: 162.4 and 49.4 µA (``.ci/run`` of commit 4ab61a6).
    * - F3
      - A unit keeps its 1/f corner in hertz while the 10 kHz range shrinks the band by five, so with the third order's devices the 10 kHz range passes 150 µVrms.
      - serious
@@ -140,25 +140,25 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
    * - F4
      - Joining a range line to its bias line in one step shares four units' gate charge onto it and can turn every cell off for microseconds.
      - moderate
-     - Not built yet. gmc_range joins each range line through a pass device of w=0.5u l=4u, and at a change into the 50 kHz range the bias lines moved by up to 1.37 V (vbnc), although the ladder settled in 53.4 µs. A weak join or a replica leg for each line is listed in signoff/pending.
-     - rangechange bench each way at tt in CI, with the bias lines' largest move printed; at ss_cold and ff_hot in ``make ladder5-full``. The change into the 10 kHz range still stops the transient at the toggle (design notes).
+     - gmc_range changes each range line at a fraction of a unit's current: after a change into the 50 kHz range a replica leg of each bias diode drives the line for about 130 µs and a weak join then holds it; in the 10 kHz range a clamp with a slowly ramped gate pulls it off. A power-on timer joins the lines strongly for some 140 µs after a supply ramp in the 50 kHz range only. The first cut's l=4u pass devices moved the bias lines by up to 1.37 V (vbnc); the present cell moves them by at most 18.8 mV.
+     - rangechange bench each way at tt in CI, with the bias lines' largest move printed: 107.9 µs into the 10 kHz range and 91.8 µs into the 50 kHz range at tt, the bias lines within 18.8 mV (``.ci/run`` of commit 4ab61a6); at ss_cold and ff_hot in ``make ladder5-full``, where the change into the 10 kHz range at ss_cold still stops the transient at the toggle (signoff/pending).
    * - F5
      - Trim banks built to a 3.3 % step span only 1.23 against an RC spread of 1.49.
      - moderate
      - Each node has its own bank, gmc_trim5, with a unit of 0.083 of the node's capacitance at code 0, as the third order's law.
-     - cutoff rows in both ranges: codes 3, 1 and 7 at tt, ss_cold and ff_hot, cutoffs 49.02 to 51.30 kHz and 9.80 to 10.27 kHz (``.ci/run`` of commit ff9c1a8).
+     - cutoff rows in both ranges: codes 3, 1 and 7 at tt, ss_cold and ff_hot, cutoffs 49.14 to 51.41 kHz and 9.82 to 10.29 kHz (``.ci/run`` of commit 4ab61a6).
    * - F6
      - The fifth order has 3.6 dB of stopband margin at the worst cutoff, and the third order's allowance for feedthrough would take all of it.
      - moderate
-     - Feedthrough stays 50 dB down. At tt in the 50 kHz range the ideal response of the measured 51.30 kHz cutoff gives 46.6 dB at 150 kHz, and the transistors give 48.3 dB, so no feedthrough shows there.
-     - stopband rows in both ranges: 48.2 dB at worst at tt, 49.6 dB or more at ss_cold and ff_hot (``.ci/run`` of commit ff9c1a8).
+     - Feedthrough stays 50 dB down. At tt in the 50 kHz range the ideal response of the measured 51.41 kHz cutoff gives 46.5 dB at 150 kHz, and the transistors give 48.3 dB, so no feedthrough shows there (``.ci/run`` of commit 4ab61a6).
+     - stopband rows in both ranges: 48.2 dB at worst at tt, 49.6 dB or more at ss_cold and ff_hot (``.ci/run`` of commit 4ab61a6).
    * - F7
      - A cell turns a common-mode move at its inputs into output current through the capacitance of its sources. In the 10 kHz range each CMFB is five times weaker, and the common mode of neighbouring nodes fed each other into an oscillation of 0.6 to 1.7 V.
      - serious
      - 0.5 pF from each side of every node to vss in its integrator. The single-integrator loop benches hold the neighbouring nodes, so they cannot see this loop.
      - the common-mode check of every whole-ladder bench in the 10 kHz range (it found the oscillation); the start-up and range-change rows.
    * - F8
-     - In the 10 kHz range the common-mode loops of nodes 1 and 5 start near −180°, because the termination cells' positive common-mode feedback outweighs a CMFB of a fifth of its 50 kHz strength, and a pole near 20 kHz leaves node 1 27.8° of margin with one amplifier.
+     - In the 10 kHz range the common-mode loops of nodes 1 and 5 start near −180°, because the termination cells' positive common-mode feedback outweighs a CMFB of a fifth of its 50 kHz strength, and node 1 kept 27.8° of margin with one amplifier.
      - serious
-     - Node 1 has two gmc_cmfb in parallel, which gives 57.3° in the 50 kHz range and 37.8° in the 10 kHz range at tt (``.ci/run`` of commit ff9c1a8; 54.4° and 33.4° at ff_hot). The cause of the 20 kHz pole is not isolated, and the row stays in signoff/pending.
+     - The loop crosses near 185 kHz in the 10 kHz range, where its phase dips before the amplifier's Miller capacitors lead it again. Node 1 has two gmc_cmfb in parallel, and every node has a second Miller pair from each side to cmc_amp in its integrator (1 pF a side on node 1, 0.5 pF on the others), which moves the lead down by half. The worst node keeps 60.3° at tt, 63.4° at ss_cold and 56.6° at ff_hot in the 10 kHz range, and 67.0°, 68.1° and 65.7° in the 50 kHz range (``.ci/run`` of commit 4ab61a6).
      - cmfb and cmfb10 benches on single integrators in both ranges at the three corners.

@@ -101,36 +101,37 @@ The ports of gmc_ladder5 are those of gmc_ladder, with one more.
 
 ### Results of the fifth order
 
-The figures below come from the whole run `signoff run signoff/apu_gmc_ladder5.toml` made by `.ci/run` of commit ff9c1a8 in a fresh clone, on the schematics. Each bench found its trim code in the 50 kHz range at 27 °C and 3.3 V: 3 at tt, 1 at ss_cold and 7 at ff_hot, held in both ranges.
+The figures below come from the whole run `signoff run signoff/apu_gmc_ladder5.toml` made by `.ci/run` of commit 4ab61a6 in a fresh clone with an empty HOME, on the schematics; the run ended SIGNOFF PASS. Each bench found its trim code in the 50 kHz range at 27 °C and 3.3 V: 3 at tt, 1 at ss_cold and 7 at ff_hot, held in both ranges.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cutoff, 50 kHz range (kHz) | 45 to 55 | 51.30 | 49.02 | 49.75 | met |
-| cutoff, 10 kHz range (kHz) | 9 to 11 | 10.271 | 9.799 | 9.987 | met |
-| stopband, attenuation at 150 kHz (dB) | ≥ 40 | 48.3 | 50.1 | 49.8 | met |
-| stopband, attenuation at 30 kHz (dB) | ≥ 40 | 48.2 | 50.1 | 49.6 | met |
+| cutoff, 50 kHz range (kHz) | 45 to 55 | 51.41 | 49.14 | 49.84 | met |
+| cutoff, 10 kHz range (kHz) | 9 to 11 | 10.293 | 9.823 | 10.004 | met |
+| stopband, attenuation at 150 kHz (dB) | ≥ 40 | 48.3 | 50.1 | 49.7 | met |
+| stopband, attenuation at 30 kHz (dB) | ≥ 40 | 48.2 | 50.0 | 49.6 | met |
 | passband gain at 1 kHz (dB) | ±0.5 | −0.019 | −0.018 | −0.020 | met |
 | passband gain at 200 Hz (dB) | ±0.5 | −0.018 | −0.017 | −0.020 | met |
 | noise, 100 Hz to 50 kHz, .noise estimate (µVrms) | ≤ 150 | 132.4 | 131.8 | 129.1 | met |
-| noise, 100 Hz to 10 kHz, .noise estimate (µVrms) | ≤ 150 | 136.9 | 136.5 | 132.9 | met |
+| noise, 100 Hz to 10 kHz, .noise estimate (µVrms) | ≤ 150 | 137.0 | 136.5 | 132.9 | met |
 | supply current, 50 kHz range (µA) | ≤ 170 | 162.4 |  |  | met |
-| supply current, 10 kHz range (µA) | ≤ 55 | 49.8 |  |  | met |
+| supply current, 10 kHz range (µA) | ≤ 55 | 49.4 |  |  | met |
 | THD, 400 mV peak at 5 kHz (dB) | ≤ −46 | −84.1 | −86.2 | −80.9 | met |
 | tone gain at 5 kHz (dB) | ±0.5 | −0.013 | −0.013 | −0.013 | met |
-| start-up after a 10 µs ramp, 50 kHz range (µs) | ≤ 100 | 71.4 | 67.0 | 74.0 | met |
-| CMFB phase margin, worst node, 50 kHz range (°) | ≥ 50 | 57.3 | 59.6 | 54.4 | met |
-| CMFB phase margin, worst node, 10 kHz range (°) | ≥ 50 | 37.8 | 41.5 | 33.4 | missed (listed) |
+| start-up after a 10 µs ramp, 50 kHz range (µs) | ≤ 100 | 77.4 | 74.6 | 79.5 | met |
+| CMFB phase margin, worst node, 50 kHz range (°) | ≥ 50 | 67.0 | 68.1 | 65.7 | met |
+| CMFB phase margin, worst node, 10 kHz range (°) | ≥ 50 | 60.3 | 63.4 | 56.6 | met |
 | cell loop phase margin, 50 kHz range (°) | ≥ 50 | 70.0 | 70.3 | 69.8 | met |
-| cell loop phase margin, 10 kHz range (°) | ≥ 50 | 76.6 | 77.5 | 76.0 | met |
-| range change, settling after the toggle (µs) | ≤ 500 | see below |  |  | not measured into the 10 kHz range (listed) |
+| cell loop phase margin, 10 kHz range (°) | ≥ 50 | 76.6 | 77.5 | 76.1 | met |
+| range change into the 10 kHz range, settling (µs) | ≤ 500 | 107.9 |  |  | met |
+| range change into the 50 kHz range, settling (µs) | ≤ 500 | 91.8 |  |  | met |
 
-The run ended SIGNOFF OPEN with the two rows of signoff/pending open. The common-mode loop of node 1 keeps only 33.4° to 41.5° in the 10 kHz range (design review F8). The range change from the 10 kHz range into the 50 kHz range settles in 53.4 µs at tt, but the transient of the change into the 10 kHz range stops at the toggle, so the row has no figure there, and the bias lines move by up to 1.37 V at the change (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt --at low_range=1`, commit ff9c1a8, design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails (a `signoff sim` of the patched first cut gave 16.5 kHz at tt).
+At the range change the four bias lines moved by at most 18.8 mV into the 10 kHz range and 15.2 mV into the 50 kHz range (design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails with 16.73, 16.00 and 16.21 kHz at tt, ss_cold and ff_hot. The whole `.ci/run` took 30.3 minutes and 180.8 core-minutes on 8 cores, of which the fifth order's runs took about 89 counted minutes against the 80 that the plan allows it (signoff/pending, design notes).
 
-Tone and start-up in the 10 kHz range run in `make ladder5-full`, which has not been run whole. One run at tt on commit ff9c1a8 (`signoff sim crossings/ladder5_full.toml transient10 --corner tt --at low_range=1 --samples 0`) gave a THD of −82.2 dB for the 400 mV peak 1 kHz tone, a tone gain of −0.012 dB and a start-up of 37.4 µs, against −46 dB, ±0.5 dB and 500 µs. Ten mismatch samples of the 5 kHz THD at tt gave −67.6 dB at worst (`signoff sim crossings/ladder5_full.toml transient --corner tt --at low_range=0`, on the circuit before the second CMFB of node 1 and the balanced output sources).
+Tone and start-up in the 10 kHz range run in `make ladder5-full`, which has not been run whole. One run at tt on commit 4ab61a6 (`signoff sim crossings/ladder5_full.toml transient10 --corner tt --at low_range=1 --samples 0`) gave a THD of −82.2 dB for the 400 mV peak 1 kHz tone, a tone gain of −0.012 dB and a start-up of 65.8 µs, against −46 dB, ±0.5 dB and 500 µs. At ss_cold the change into the 10 kHz range stops its transient with a time step too small at the toggle, so range_change_corners is not met there (signoff/pending). Ten mismatch samples of the 5 kHz THD at tt gave −67.6 dB at worst (`signoff sim crossings/ladder5_full.toml transient --corner tt --at low_range=0`, on the circuit before the second CMFB of node 1 and the balanced output sources).
 
 ## Release state
 
-Both third-order configurations ended SIGNOFF PASS in the `.ci/run` of commit 76c285c, with gmc_int2 drawn and extracted and all three planted faults caught, and again in the `.ci/run` of commit ff9c1a8, where signoff/apu_gmc_ladder5.toml ended SIGNOFF OPEN on two listed rows of the fifth order. signoff/pending holds one stretch row that the filter misses, offset_sigma (8.89 mV sigma against 3 mV, design review DR9), which gates nothing. `signoff run --release` has not been run.
+Both third-order configurations ended SIGNOFF PASS in the `.ci/run` of commit 76c285c, with gmc_int2 drawn and extracted and all three planted faults caught, and again in the `.ci/run` of commit 4ab61a6, where signoff/apu_gmc_ladder5.toml ended SIGNOFF PASS as well, on the schematics of the fifth order. signoff/pending holds one stretch row that the filter misses, offset_sigma (8.89 mV sigma against 3 mV, design review DR9), which gates nothing, and the fifth order's parts not built or run yet, among them its share of the CI time. `signoff run --release` has not been run.
 
 ## Running it
 

@@ -378,6 +378,8 @@ Fix: gmc_range now changes the range lines at a small fraction of a unit's curre
 
 With that cell the range change at full signal settled at tt in 108.0 µs into the 10 kHz range (output 108.0 µs, common mode 39.0 µs) and in 91.9 µs into the 50 kHz range (output 55.4 µs, common mode 91.9 µs), against 500 µs, and the bias lines moved by at most 23.6 mV (vbpc) and 14.7 mV (vbpc) (`signoff sim signoff/apu_gmc_ladder5.toml rangechange --corner tt --at low_range=0` and `=1` with the cells of commit cd745bc). At the end of each run the range lines sat within 0.5 mV of their bias lines in the 50 kHz range and at their rails in the 10 kHz range.
 
+In the `.ci/run` of commit 4ab61a6, with the benches' supply filter of the entry on the operating point from rest, the change settled in 107.9 µs into the 10 kHz range and 91.8 µs into the 50 kHz range at tt, and the bias lines moved by at most 18.8 mV (vbpc) and 15.2 mV (vbpc). vbp moved by 10.1 and 7.5 mV there against 1.1 and 2.1 mV from the step supply, because the filter's 100 Ω carries the change of supply current for some 100 µs and vbp is set from vdd.
+
 At the other corners, in single runs of the range_change_corners row of `make ladder5-full` (`signoff sim crossings/ladder5_full.toml rangechange --corner CORNER --at low_range=RANGE`, the same cells), the change settled at ff_hot in 213.0 µs into the 10 kHz range and 87.1 µs into the 50 kHz range (benches before the supply filter of the next entry but one), and at ss_cold in 146.0 µs into the 50 kHz range (with the filter). At ss_cold the change into the 10 kHz range stopped with a time step too small at the toggle, 0.39 µs into the pin's 1 µs edge, with the step supply and with the filter alike, so that row is not met there and stays in signoff/pending under ladder5_full.
 
 ## The start-up missed its 100 µs through the replica legs
@@ -424,5 +426,20 @@ The `.ci/run` of commit ff9c1a8 in a fresh clone with an empty HOME passed in 27
 | faults (cutoff_10k at three corners) | 3 | about 9 |
 | fifth order in all | 26 | about 135 |
 
-The same way of counting gives the third order's spec check 164 core-minutes in that run, against 92 core-minutes for a whole earlier `.ci/run` of the third order alone, so the load of the machine roughly doubled every figure. The fifth order's share of about 135 counted minutes is over the 80 core-minutes that the plan allows it, the 2758 s is over the 40 minutes, and the whole 195.4 core-minutes is within 200 only narrowly. A run on an otherwise idle machine has not been made, and the CI time stays in signoff/pending.
+The same way of counting gives the third order's spec check 164 core-minutes in that run, against 92 core-minutes for a whole earlier `.ci/run` of the third order alone, so the load of the machine roughly doubled every figure. The fifth order's share of about 135 counted minutes is over the 80 core-minutes that the plan allows it, the 2758 s is over the 40 minutes, and the whole 195.4 core-minutes is within 200 only narrowly.
+
+The `.ci/run` of commit 4ab61a6, in a fresh clone with an empty HOME and with nothing else running on the 8-core machine, passed in 1818.7 s (30.3 minutes) of wall time and 180.8 core-minutes (10795.2 s user and 55.3 s sys, /usr/bin/time around `.ci/run`). All three configurations ended SIGNOFF PASS. Counted the same way, from the times of the run folders, the third order's runs took 88.4 minutes, gmc_int2's 1.7 and the fifth order's 89.4, 179.5 in all against the 180.8 measured, so the count stands for core-minutes. The fifth order's runs in that run:
+
+| Bench | Runs | Minutes of all its runs |
+|---|---|---|
+| ac (response, noise, supply) | 6 | 19.3 |
+| transient (start-up and 5 kHz tone) | 3 | 16.4 |
+| cmfb (50 kHz range) | 3 | 11.4 |
+| cmfb10 (10 kHz range) | 3 | 6.0 |
+| cellloop, both ranges | 6 | 17.4 |
+| rangechange, each way at tt | 2 | 7.7 |
+| faults (cutoff_10k at three corners) | 3 | 11.2 |
+| fifth order in all | 26 | 89.4 |
+
+The whole run is within its 40 minutes and 200 core-minutes, but the fifth order's 89.4 core-minutes are over the 80 that the plan allows it, so the row ladder5_ci_time stays in signoff/pending with that figure. Where the minutes go was not measured run by run. Each of the 14 whole-ladder runs (ac, transient, rangechange and the three faults runs) repeats the trim search at its corner, two or three operating points of 150 µs and their ac sweeps, and each loop bench finds one operating point per loop; sharing the trim code between the benches of a corner is the change that would cut most, and it has not been tried.
 
