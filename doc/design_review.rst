@@ -160,5 +160,5 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
    * - F8
      - In the 10 kHz range the common-mode loops of nodes 1 and 5 start near −180°, because the termination cells' positive common-mode feedback outweighs a CMFB of a fifth of its 50 kHz strength, and node 1 kept 27.8° of margin with one amplifier.
      - serious
-     - The loop crosses near 185 kHz in the 10 kHz range, where its phase dips before the amplifier's Miller capacitors lead it again. Node 1 has two gmc_cmfb in parallel, and every node has a second Miller pair from each side to cmc_amp in its integrator (1 pF a side on node 1, 0.5 pF on the others), which moves the lead down by half. The worst node keeps 60.3° at tt, 63.4° at ss_cold and 56.6° at ff_hot in the 10 kHz range, and 67.0°, 68.1° and 65.7° in the 50 kHz range (``.ci/run`` of commit 4ab61a6).
+     - The loop crosses near 185 kHz in the 10 kHz range, where its phase dips before the amplifier's Miller capacitors raise it again. Node 1 has two gmc_cmfb in parallel, and every node has a second Miller pair from each side to cmc_amp in its integrator (1 pF a side on node 1, 0.5 pF on the others), which moves that rise of phase down by half. The worst node keeps 60.3° at tt, 63.4° at ss_cold and 56.6° at ff_hot in the 10 kHz range, and 67.0°, 68.1° and 65.7° in the 50 kHz range (``.ci/run`` of commit 4ab61a6).
      - cmfb and cmfb10 benches on single integrators in both ranges at the three corners.
