@@ -441,5 +441,7 @@ The `.ci/run` of commit 4ab61a6, in a fresh clone with an empty HOME and with no
 | faults (cutoff_10k at three corners) | 3 | 11.2 |
 | fifth order in all | 26 | 89.4 |
 
+A second `.ci/run`, of commit 77bcf9b (the same circuits and benches, later documents only), in a fresh clone with a copy of the shared folder and an empty HOME, passed in 1844.7 s (30.7 minutes) and 188.2 core-minutes (11231.8 s user and 58.2 s sys), again with all three configurations at SIGNOFF PASS.
+
 The whole run is within its 40 minutes and 200 core-minutes, but the fifth order's 89.4 core-minutes are over the 80 that the plan allows it, so the row ladder5_ci_time stays in signoff/pending with that figure. Where the minutes go was not measured run by run. Each of the 14 whole-ladder runs (ac, transient, rangechange and the three faults runs) repeats the trim search at its corner, two or three operating points of 150 µs and their ac sweeps, and each loop bench finds one operating point per loop; sharing the trim code between the benches of a corner is the change that would cut most, and it has not been tried.
 
