@@ -60,10 +60,13 @@ trim: setup layout
 trimcodes: setup layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim $(MAIN) trimcodes --corner tt --samples 0 --out build/trimcodes
 
-# drawn gmc_int2 and its picture, rebuilt every time because it takes two seconds
+# drawn blocks and their pictures, rebuilt every time because they take seconds
+DRAWN := gmc_int1 gmc_int2 gmc_int3 gmc_buf
 layout:
-	$(KLAYOUT) layout/gmc_int2.py build/gds/gmc_int2.gds
-	$(KLAYOUT) layout/png.py build/gds/gmc_int2.gds doc/gmc_int2_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	for block in $(DRAWN); do \
+		$(KLAYOUT) layout/$$block.py build/gds/$$block.gds || exit 1; \
+		$(KLAYOUT) layout/png.py build/gds/$$block.gds doc/$${block}_layout.png $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp || exit 1; \
+	done
 
 # every bench at the 16 crossing points and the +7 % passive point, outside CI
 # RESUME=1 reuses every run in build/crossings that finished (output and exit status written)

@@ -11,5 +11,6 @@ xg32 v3p v3n v2n v2p cmc vbn vbnc vbp vbpc vdd vss gmc_gm
 xcmfb v2p v2n vcm cmc_amp vbn vbnc vbp vbpc vdd vss gmc_cmfb
 
 * main capacitor, floating
-xc2 v2p v2n cap_cmim w=72.6u l=72.6u ; 7.92 pF, set with xc1 and xc3 for the 1:2:1 Butterworth ratio of the whole nodes
+xc2a v2p v2n cap_cmim w=51.34u l=51.34u ; half of 7.92 pF, set with xc1 and xc3 for the 1:2:1 Butterworth ratio of the whole nodes
+xc2b v2n v2p cap_cmim w=51.34u l=51.34u ; other half the other way round, so each side carries half the bottom plates
 .ends

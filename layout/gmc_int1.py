@@ -1,0 +1,55 @@
+# gmc_int1 layout
+
+import sys
+
+from primitives import (CapacitorArray, CapacitorPair, Resistors, Router, Row, area_report, common_mode_amplifier,
+                        finish, plan_tracks, stack, start, transconductor, transconductor_rows)
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/gmc_int1.gds"
+
+PORTS = ["v1p", "v1n", "v2p", "v2n", "vcm", "cmc_amp", "cmc", "vbn", "vbnc", "vbp", "vbpc", "vdd", "vss"]
+PAIRS = [("v1p", "v1n"), ("v2p", "v2n")]
+
+# main capacitor unit side
+# The 16 units of this side have the area of xc1a and xc1b in cells/gmc_int1.spice
+# (two halves of 36.06u square), so a new xc1a takes a new side here.
+CAP_UNIT = 12.75
+
+start("gmc_int1")
+
+# source termination with its own outputs crossed onto its inputs (a), coupling from node 2, crossed (b)
+cells = {"a": transconductor("a", "v1p", "v1n", "v1n", "v1p"),
+         "b": transconductor("b", "v2p", "v2n", "v1n", "v1p")}
+gm_rows = transconductor_rows(cells, "a", "b")
+
+# degeneration: a and b segments alternate between dummies at both ends
+places_a = [1 + 2 * k for k in range(8)]
+places_b = [2 + 2 * k for k in range(8)]
+resistors = Row("resistors", None, [Resistors(18, 148, [
+    (places_a, "a_sa", "a_sb"), (places_b, "b_sa", "b_sb")], [0, 17])])
+
+cmfb_rows = common_mode_amplifier("v1p", "v1n", "cmc_amp")
+capacitor = CapacitorArray("v1p", "v1n", CAP_UNIT)
+compensation = CapacitorPair("v1p", "v1n", "cmc_amp", 18.3)
+
+router = Router(PORTS, PAIRS)
+
+# capacitors at the bottom on their own Metal3 lines
+lines, lines_top = plan_tracks(["v1p", "v1n", "vss", "cmc_amp"], PAIRS, 1.0)
+line_of = {net: y for net, y in lines}
+cap_pins = capacitor.draw(0.0, lines_top + 6.0, line_of.get)
+cap_pins += compensation.draw(capacitor.right + 4.0, lines_top + 2.0, line_of.get)
+router.channel("capacitors", cap_pins, lines)
+
+# common-mode amplifier beside the capacitors, transconductors above with the resistors at the left
+cmfb_top = stack(router, cmfb_rows, compensation.right + 4.0, lines_top + 1.0, PAIRS)
+base = max(capacitor.top, cmfb_top) + 2.0
+resistor_top = stack(router, [resistors], 0.0, base, PAIRS)
+gm_top = stack(router, gm_rows, resistors.right + 4.0, resistors.y_row - 2.0, PAIRS)
+
+rows = gm_rows + cmfb_rows + [resistors]
+x_spine = max([row.right for row in rows] + [compensation.right]) + 3.0
+right = router.route(x_spine)
+drawn = sum(row.area() for row in rows) + capacitor.area() + compensation.area()
+area_report("gmc_int1", drawn, right, max(gm_top, resistor_top))
+finish(OUT)

@@ -1,0 +1,55 @@
+# gmc_int3 layout
+
+import sys
+
+from primitives import (CapacitorArray, CapacitorPair, Resistors, Router, Row, area_report, common_mode_amplifier,
+                        finish, plan_tracks, stack, start, transconductor, transconductor_rows)
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/gmc_int3.gds"
+
+PORTS = ["v3p", "v3n", "v2p", "v2n", "vcm", "cmc_amp", "cmc", "vbn", "vbnc", "vbp", "vbpc", "vdd", "vss"]
+PAIRS = [("v2p", "v2n"), ("v3p", "v3n")]
+
+# main capacitor unit side
+# The 16 units of this side have the area of xc3a and xc3b in cells/gmc_int3.spice
+# (two halves of 36.06u square), so a new xc3a takes a new side here.
+CAP_UNIT = 12.75
+
+start("gmc_int3")
+
+# coupling from node 2 (a), load termination with its own outputs crossed onto its inputs (b)
+cells = {"a": transconductor("a", "v2p", "v2n", "v3p", "v3n"),
+         "b": transconductor("b", "v3p", "v3n", "v3n", "v3p")}
+gm_rows = transconductor_rows(cells, "a", "b")
+
+# degeneration: a and b segments alternate between dummies at both ends
+places_a = [1 + 2 * k for k in range(8)]
+places_b = [2 + 2 * k for k in range(8)]
+resistors = Row("resistors", None, [Resistors(18, 148, [
+    (places_a, "a_sa", "a_sb"), (places_b, "b_sa", "b_sb")], [0, 17])])
+
+cmfb_rows = common_mode_amplifier("v3p", "v3n", "cmc_amp")
+capacitor = CapacitorArray("v3p", "v3n", CAP_UNIT)
+compensation = CapacitorPair("v3p", "v3n", "cmc_amp", 18.3)
+
+router = Router(PORTS, PAIRS)
+
+# capacitors at the bottom on their own Metal3 lines
+lines, lines_top = plan_tracks(["v3p", "v3n", "vss", "cmc_amp"], PAIRS, 1.0)
+line_of = {net: y for net, y in lines}
+cap_pins = capacitor.draw(0.0, lines_top + 6.0, line_of.get)
+cap_pins += compensation.draw(capacitor.right + 4.0, lines_top + 2.0, line_of.get)
+router.channel("capacitors", cap_pins, lines)
+
+# common-mode amplifier beside the capacitors, transconductors above with the resistors at the left
+cmfb_top = stack(router, cmfb_rows, compensation.right + 4.0, lines_top + 1.0, PAIRS)
+base = max(capacitor.top, cmfb_top) + 2.0
+resistor_top = stack(router, [resistors], 0.0, base, PAIRS)
+gm_top = stack(router, gm_rows, resistors.right + 4.0, resistors.y_row - 2.0, PAIRS)
+
+rows = gm_rows + cmfb_rows + [resistors]
+x_spine = max([row.right for row in rows] + [compensation.right]) + 3.0
+right = router.route(x_spine)
+drawn = sum(row.area() for row in rows) + capacitor.area() + compensation.area()
+area_report("gmc_int3", drawn, right, max(gm_top, resistor_top))
+finish(OUT)
