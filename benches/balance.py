@@ -122,8 +122,37 @@ def port_pairs(ports):
     return pairs
 
 
-def pair_balance(found, positive, negative):
-    """Each side's capacitance to every other net, the two totals and the two mismatch figures of one pair."""
+def mirror_nets(nets, ports):
+    """{net: its mirror} for the nets inside the block that have one.
+
+    A net inside a block (not a port) mirrors another when the two names differ only in
+    the last letter of one part between underscores, a for b or p for n (xg12_sa and
+    xg12_sb, xfp_s and xfn_s). Such nets carry the two halves of the signal inside a cell,
+    so each side of a pair is compared with its own half.
+    """
+    swap = {"a": "b", "b": "a", "p": "n", "n": "p"}
+    mirrors = {}
+    for net in nets:
+        if net in ports:
+            continue
+        parts = net.split("_")
+        for index in reversed(range(len(parts))):
+            part = parts[index]
+            if not part or part[-1] not in swap:
+                continue
+            other = "_".join(parts[:index] + [part[:-1] + swap[part[-1]]] + parts[index + 1:])
+            if other in nets and other not in ports:
+                mirrors[net] = other
+                break
+    return mirrors
+
+
+def pair_balance(found, positive, negative, mirrors=None):
+    """Each side's capacitance to every other net, the two totals and the two mismatch figures of one pair.
+
+    The n side's coupling to a net is compared with the p side's coupling to the same net,
+    or to its mirror where mirrors names one."""
+    mirrors = mirrors or {}
     sides = {positive: defaultdict(float), negative: defaultdict(float)}
     for (first, second), farads in found.items():
         for net, other in ((first, second), (second, first)):
@@ -136,11 +165,12 @@ def pair_balance(found, positive, negative):
     total_pct = abs(totals[positive] - totals[negative]) / mean * 100
 
     # compare the coupling to each other net, leaving out p to n, which both sides share
-    others = (set(sides[positive]) | set(sides[negative])) - {positive, negative}
-    differences = {net: abs(sides[positive][net] - sides[negative][net]) for net in others}
+    others = (set(sides[positive]) | {mirrors.get(net, net) for net in sides[negative]}) - {positive, negative}
+    differences = {net: abs(sides[positive][net] - sides[negative][mirrors.get(net, net)]) for net in others}
     worst_net = max(sorted(differences), key=differences.get) if differences else None
     coupling = differences[worst_net] if differences else 0.0
-    return {"sides": sides, "totals": totals, "total_pct": total_pct, "coupling": coupling, "worst_net": worst_net}
+    return {"sides": sides, "totals": totals, "total_pct": total_pct, "coupling": coupling, "worst_net": worst_net,
+            "mirrors": mirrors}
 
 
 def shown(value):
@@ -150,15 +180,16 @@ def shown(value):
 
 def print_pair(positive, negative, result, ground):
     """Table of one pair in fF, its ground first, its partner next, then the rest by size."""
-    sides = result["sides"]
-    others = (set(sides[positive]) | set(sides[negative])) - {positive, negative, ground}
-    order = [ground] + sorted(others, key=lambda net: (-max(sides[positive][net], sides[negative][net]), net))
-    width = max(len(net) for net in order + [f"{positive}/{negative}"]) + 2
-    print(f"\n{positive}/{negative}, wiring capacitance in fF")
+    sides, mirrors = result["sides"], result["mirrors"]
+    others = (set(sides[positive]) | {mirrors.get(net, net) for net in sides[negative]}) - {positive, negative, ground}
+    order = [ground] + sorted(others, key=lambda net: (-max(sides[positive][net], sides[negative][mirrors.get(net, net)]), net))
+    names = {net: net if net not in mirrors else f"{net} ({mirrors[net]})" for net in order}
+    width = max(len(name) for name in list(names.values()) + [f"{positive}/{negative}"]) + 2
+    print(f"\n{positive}/{negative}, wiring capacitance in fF (a mirrored net in parentheses for the {negative} side)")
     print(f"  {'to':<{width}}{positive:>10}{negative:>10}{'difference':>12}")
     for net in order:
-        p, n = sides[positive][net] * 1e15, sides[negative][net] * 1e15
-        print(f"  {net:<{width}}{p:>10.2f}{n:>10.2f}{shown(p - n):>12.2f}")
+        p, n = sides[positive][net] * 1e15, sides[negative][mirrors.get(net, net)] * 1e15
+        print(f"  {names[net]:<{width}}{p:>10.2f}{n:>10.2f}{shown(p - n):>12.2f}")
     between = sides[positive][negative] * 1e15
     print(f"  {f'{positive}/{negative}':<{width}}{between:>10.2f}{between:>10.2f}{'common':>12}")
     p, n = result["totals"][positive] * 1e15, result["totals"][negative] * 1e15
@@ -199,7 +230,9 @@ def main(argv=None):
             raise BalanceError(f"{name}: no differential pair among the ports {' '.join(ports)}")
         found = capacitances(args.netlist, elements, args.ground.lower())
         print(f"{name}: {len(found)} net pairs with capacitance, pairs {' '.join(p + '/' + n for p, n in pairs)}", file=sys.stderr)
-        results = {pair: pair_balance(found, *pair) for pair in pairs}
+        nets = {net for key in found for net in key}
+        mirrors = mirror_nets(nets, set(ports))
+        results = {pair: pair_balance(found, *pair, mirrors) for pair in pairs}
     except BalanceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

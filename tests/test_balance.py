@@ -154,3 +154,41 @@ def test_unknown_subcircuit():
     result, _ = run(CASE, "--subckt", "other")
     assert result.returncode != 0
     assert "no subcircuit other" in result.stderr
+
+
+MIRRORED = """* one pair and the two halves of a cell inside
+.subckt cell v1p v1n vdd vss
+C1 v1p vss 10f
+C2 v1n vss 10f
+C3 v1p x1_sa 5f
+C4 v1n x1_sb 2f
+C5 v1p xfp_s 1f
+C6 v1n xfn_s 1f
+C7 v1n x1_sa 0.5f
+.ends cell
+"""
+
+
+def test_mirrored_halves_inside_a_cell(tmp_path):
+    print("checking that each side is compared with its own half of a cell")
+    path = written(tmp_path, MIRRORED)
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    # v1p to x1_sa (5 fF) against v1n to x1_sb (2 fF), and v1p to x1_sb (0) against v1n to x1_sa (0.5 fF)
+    assert figures["balance_coupling_ff"] == pytest.approx(3.0)
+    assert "x1_sa (x1_sb)" in result.stdout
+
+
+def test_mirrored_halves_either_way(tmp_path):
+    print("checking the mirrored comparison with the sides exchanged")
+    path = renamed(tmp_path, MIRRORED, {"x1_sa": "x1_sb", "x1_sb": "x1_sa"})
+    result, figures = run(path)
+    assert result.returncode == 0, result.stderr
+    assert figures["balance_coupling_ff"] == pytest.approx(3.0)
+
+
+def test_mirror_names():
+    print("checking which inside nets mirror each other")
+    nets = {"v1p", "v1n", "x1_sa", "x1_sb", "xfp_s", "xfn_s", "x1_dout", "cmc_amp", "vss"}
+    mirrors = balance.mirror_nets(nets, {"v1p", "v1n", "cmc_amp", "vss"})
+    assert mirrors == {"x1_sa": "x1_sb", "x1_sb": "x1_sa", "xfp_s": "xfn_s", "xfn_s": "xfp_s"}
