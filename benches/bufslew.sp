@@ -3,6 +3,7 @@
 * its output drives the ADC's track switch (held on) and 2 pF, as in the
 * adcgain and adcthd benches. The slew is 60 % of the step over the 20 % to 80 % time, and
 * slew_v_per_us is the slower of the two edges.
+.include cells/gmc_bias.spice
 vsup vdd 0 {vdd}
 iref vdd iref 1u
 rref vdd iref 50meg

@@ -5,8 +5,6 @@
 * at which each node's common mode, the differential output and the supply
 * current were still away from their values at 200 us. op_settle_us, the
 * latest of them, must stay well inside 150 us.
-.include cells/gmc_int1.spice
-.include cells/gmc_int3.spice
 .include cells/gmc_ladder.spice
 vsup vdd 0 {vdd}
 vinp inp 0 1.2

@@ -9,9 +9,9 @@ xgin1 inp inn v1p v1n cmc1 vbn vbnc vbp vbpc vdd vss gmc_gm
 xgin2 inp inn v1p v1n cmc1 vbn vbnc vbp vbpc vdd vss gmc_gm
 
 * integrators
-xint1 v1p v1n v2p v2n vcm cmc1 vbn vbnc vbp vbpc vdd vss gmc_int1
+xint1 v1p v1n v2p v2n vcm cmc1 cmc1 vbn vbnc vbp vbpc vdd vss gmc_int1
 xint2 v2p v2n v1p v1n v3p v3n vcm cmc2 cmc2 vbn vbnc vbp vbpc vdd vss gmc_int2
-xint3 v3p v3n v2p v2n vcm vbn vbnc vbp vbpc vdd vss gmc_int3
+xint3 v3p v3n v2p v2n vcm cmc3 cmc3 vbn vbnc vbp vbpc vdd vss gmc_int3
 
 * trim banks, two on node 2 for its double capacitor
 xtrim1 v1p v1n vcm trim2 trim1 trim0 vdd vss gmc_trim

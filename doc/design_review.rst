@@ -100,8 +100,8 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
    * - AR2
      - The loop probes named nets and instances inside gmc_int2, which the flat extraction does not keep.
      - serious
-     - gmc_int2 brings cmc_amp and cmc out as ports, joined in gmc_ladder, and the node 2 loop is broken there. The local loop is judged in xgt1 of gmc_int1, which V1 drives at the same peak current.
-     - cmfb and gmloop on the extracted configuration; int_cmfb in signoff/gmc_int2.toml.
+     - Every integrator brings cmc_amp and cmc out as ports, joined in gmc_ladder, and each node's loop is broken there. The local loop of gmc_gm is judged on a schematic cell connected as node 1's termination and held at V1's full-scale peak, and the buffer's loop on a schematic gmc_buf that its fixture brings itself.
+     - cmfb, gmloop and bufloop on the extracted configuration; int_cmfb in signoff/gmc_int2.toml, and in the configurations of gmc_int1 and gmc_int3 that wait in signoff/drafts/ for their GDS.
    * - AR3
      - The overload margin was overstated. At full scale the feedback device of a cell fed by V1 cuts off 2.1 dB above full scale at tt and 1.3 dB at ff_hot.
      - moderate

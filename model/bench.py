@@ -180,6 +180,18 @@ def subckt_lines(text, name):
     raise BenchError(f"no subcircuit {name}")
 
 
+def integrator_lines(netlist_text, name, root):
+    """Element lines of an integrator, from the supplied netlist where it holds the subcircuit, else from cells/."""
+    if re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", netlist_text, re.IGNORECASE | re.MULTILINE):
+        print(f"{name}: capacitors from the supplied netlist", file=sys.stderr)
+        return subckt_lines(netlist_text, name)
+    path = os.path.join(root, "cells", name + ".spice")
+    if not os.path.isfile(path):
+        raise BenchError(f"no {name} in the supplied netlist and no {path}")
+    print(f"{name}: capacitors from {path}", file=sys.stderr)
+    return subckt_lines(open(path).read(), name)
+
+
 def node_capacitors(lines, positive, negative):
     """Capacitors on a node pair: (floating cap_cmim sizes, floating C values, grounded sizes, grounded C values).
 
@@ -307,12 +319,10 @@ def main(argv=None):
 
         # collect the capacitors on each node
         netlist_text = open(netlist_path).read() if netlist_path else ""
-        cell_text = {name: open(os.path.join(args.root, "cells", name + ".spice")).read() for name in ("gmc_int1", "gmc_int3")}
-        found = {
-            1: node_capacitors(subckt_lines(cell_text["gmc_int1"], "gmc_int1"), "v1p", "v1n"),
-            2: node_capacitors(subckt_lines(netlist_text, "gmc_int2"), "v2p", "v2n"),
-            3: node_capacitors(subckt_lines(cell_text["gmc_int3"], "gmc_int3"), "v3p", "v3n"),
-        }
+        found = {}
+        for node in NODE_CELLS:
+            lines = integrator_lines(netlist_text, f"gmc_int{node}", args.root)
+            found[node] = node_capacitors(lines, f"v{node}p", f"v{node}n")
         sizes = sorted({size for parts in found.values() for size in parts[0] + parts[2]})
         run_ngspice(folder, "capacitors", with_cells(capacitor_deck(sizes), header, None))
         _, currents = read_table(os.path.join(folder, "capacitors.txt"), len(sizes), True, rows=1)

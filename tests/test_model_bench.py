@@ -124,3 +124,30 @@ def test_overload_voltage_in_both_signs():
     assert bench.overload_voltage(vd, 3.3e-6 * np.clip(vd, -0.8, 0.5)) == pytest.approx(0.5, abs=0.011)
     with pytest.raises(bench.BenchError):
         bench.overload_voltage(vd, 3.3e-6 * vd)
+
+
+def test_integrator_lines_prefer_the_supplied_netlist(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "gmc_int1.spice").write_text(
+        ".subckt gmc_int1 v1p v1n vss\nxc1a v1p v1n cap_cmim w=36.06u l=36.06u\n.ends\n")
+    (cells / "gmc_int3.spice").write_text(
+        ".subckt gmc_int3 v3p v3n vss\nxc3a v3p v3n cap_cmim w=36.06u l=36.06u\n"
+        "xc3b v3n v3p cap_cmim w=36.06u l=36.06u\n.ends\n")
+    extracted = ".SUBCKT gmc_int1 v1p v1n vss\nX1 v1n v1p cap_cmim l=36.06u w=36.06u\nC1 v1p vss 3e-14\n.ENDS\n"
+
+    # the netlist's integrator wins, with its wiring capacitance
+    lines = bench.integrator_lines(extracted, "gmc_int1", str(tmp_path))
+    floating_sizes, _, _, ground_values = bench.node_capacitors(lines, "v1p", "v1n")
+    assert floating_sizes == [(pytest.approx(36.06e-6), pytest.approx(36.06e-6))]
+    assert ground_values == [pytest.approx(3e-14)]
+
+    # an integrator missing from the netlist comes from cells/, both halves counted
+    lines = bench.integrator_lines(extracted, "gmc_int3", str(tmp_path))
+    floating_sizes, _, _, ground_values = bench.node_capacitors(lines, "v3p", "v3n")
+    assert len(floating_sizes) == 2
+    assert ground_values == []
+
+    # an integrator in neither place fails
+    with pytest.raises(bench.BenchError):
+        bench.integrator_lines(extracted, "gmc_int2", str(tmp_path))

@@ -1,6 +1,4 @@
 * ladder with its pins driven
-.include cells/gmc_int1.spice
-.include cells/gmc_int3.spice
 .include cells/gmc_ladder.spice
 .param trim_b2=0 trim_b1=1 trim_b0=1
 

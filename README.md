@@ -22,7 +22,7 @@ The filter is the leapfrog form of a doubly terminated C-L-C ladder. Every trans
 | gmc_bias | cells/gmc_bias.spice | cascoded mirror tree from iref |
 | gmc_trim | cells/gmc_trim.spice | 0.35, 0.70 and 1.40 pF floating units with hv switches |
 | gmc_buf | cells/gmc_buf.spice | two PMOS-input unity-gain followers, 5.8 µA |
-| gmc_int1 to gmc_int3 | cells/gmc_int1.spice and so on | the three integrators; gmc_int2 brings its CMFB output (cmc_amp) and its cells' control line (cmc) out as ports, joined in gmc_ladder |
+| gmc_int1 to gmc_int3 | cells/gmc_int1.spice and so on | the three integrators, each with its CMFB output (cmc_amp) and its cells' control line (cmc) as ports, joined in gmc_ladder |
 | gmc_ladder | cells/gmc_ladder.spice | the whole filter |
 
 ## Ports of gmc_ladder
@@ -173,7 +173,7 @@ The fifth order's main job, its ac bench (response, noise and supply) in both ra
 | layout/ | the klayout.db script that draws gmc_int2, and its picture script |
 | model/ | the Python model of the ladder, its command bench with the block decks, and the long-record script |
 | crossings/ | the configurations of the runs outside CI (crossing points, the fifth order's full run) and the crossing runner |
-| signoff/ | the configurations, the copied locked limits and the pending list |
+| signoff/ | the configurations, the copied locked limits and the pending list; drafts/ holds the configurations of gmc_int1, gmc_int3 and gmc_buf, which `make signoff` leaves out until their GDS exist |
 | tests/ | pytest tests, cases/ for inputs written here, faults/ for the planted test bugs |
 | doc/ | datasheet and its scripts and plots, design review, design notes and the layout picture |
 | build/ | everything generated (GDS, extraction, runs), never committed |

@@ -312,6 +312,24 @@ With the shorted-segment patch at tt the gm bench gave Gm·R/2 = 1.1415 against 
 
 `make model-records` on the same parameters gave an SFDR of a 2^16-sample record of the 400 mV tone (821 cycles at 400 kS/s, 5011 Hz) of 104.0 dB at tt, 108.5 dB at ss_cold and 99.1 dB at ff_hot, set by the third harmonic because the model's record holds no noise. Its overload point was 528, 567 and 477 mV peak, 2.4, 3.0 and 1.5 dB above full scale, where the model's THD of the 5 kHz tone was −99.2, −102.4 and −96.0 dB. The first THD sweep stepped past the overload point by up to one 50 mV step; the sweep now ends on it.
 
+## Every node's loops at block pins
+
+gmc_int1, gmc_int3 and gmc_buf are to be drawn, and an extracted block is flat with only its ports' names, so no bench may reach inside them. gmc_int1 and gmc_int3 now bring cmc_amp and cmc out as gmc_int2 does, and gmc_ladder joins them on cmc1 and cmc3. The cmfb bench breaks nodes 1 and 3 there, as node 2. Their wire-load estimates (24 fF from each side to vss) are gone, and each main capacitor is two anti-parallel halves of 36.06 µm square, so that each side of the node carries half the top plates and half the bottom plates. The decks no longer include cells/gmc_int1.spice and cells/gmc_int3.spice, because signoff/apu_gmc_ladder.toml lists both as cells, with gmc_buf. Each of the three is simulated from its schematic until its entry gets the layout and parasitics keys that gmc_int2's entry has. The model bench reads every node's capacitors from the netlist that signoff supplies wherever it holds the integrator, so the extracted wiring of each drawn block counts.
+
+The gmloop bench no longer clones the termination cell inside gmc_int1. It probes one schematic gmc_gm connected as node 1's termination cell, with V1 held by sources at vcm or at its full-scale peak (0.632 V differential), and its cmc on vbp, at the same feedback and mirror gates. It needs no ladder and no trim search, and took 7 s at tt against 137 s. The bufloop bench probes a schematic gmc_buf on its own, with its inputs held at vcm and the ADC's switches and 2 pF. Its fixture includes cells/gmc_buf.spice itself and its bench lists no gmc_buf cell, so an extracted gmc_buf elsewhere leaves it unchanged. It took 6 s at tt. With the sources behind 10 kΩ and node 1's main capacitor on V1, the single cell's margins fell by 0.7° to 1.3°, and 20 pF on every bias line moved them by less than 0.1° (scratch runs at tt), so the ladder's extra margin was not traced to either.
+
+| Loop at tt (°, crossover in MHz) | gmc_gm in the whole ladder | gmc_gm alone |
+|---|---|---|
+| at rest | 66.49 (3.71) | 66.83 (3.99) |
+| V1 at +0.632 V | 72.71 (1.79) | 75.16 (1.87) |
+| V1 at −0.632 V | 63.02 (4.90) | 61.80 (5.29) |
+
+The single cell gives 62.21° at ss_cold and 61.76° at ff_hot, against 63.4° and 63.0° in the whole ladder. bufloop gives 64.59°, 64.37° and 64.84° at tt, ss_cold and ff_hot, against 65.0°, 64.8° and 65.3°. With the other changes the whole filter at tt gave a cutoff of 50.106 kHz at code 3 (50.074 before), 28.36 dB at 150 kHz, −0.0181 dB at 1 kHz, cmfb margins of 68.48°, 74.85° and 69.38° on nodes 1 to 3, an op_settle of 66.94 µs and a model cutoff error of 1.495 % (`signoff sim signoff/apu_gmc_ladder.toml BENCH --corner tt`, gmc_int2 extracted).
+
+The configurations of the three drawn blocks wait in signoff/drafts/, which `make signoff` does not read, because their GDS do not exist yet. Each has the three corners of gmc_int2 and one row on the block alone. The int_cmfb benches of gmc_int1 and gmc_int3 load the integrator with its neighbours' input cells, node 1 with its two input cells on cmc too and node 3 with gmc_buf and the ADC's 2 pF. On the schematics they gave 68.54°, 69.42° and 67.27° for gmc_int1 and 69.07°, 70.07° and 67.64° for gmc_int3 at tt, ss_cold and ff_hot. bufslew gives 1.121 V/µs at tt in gmc_buf's configuration. At first these configurations used gmc_int2's shunt of 1e10 Ω, and both loops then started at −180° (an open-loop right-half-plane pole near 3 Hz on node 1). The shunts on the nodes of a cell's rppd string follow its input common mode and draw current from its tails, which outweighs the node's output conductance on a node with a termination cell. With the whole filter's 1e12 Ω both loops start at 0° with the same margin.
+
+gmpeak, in gmc_int1's configuration, reads the transadmittance of xg21 at the block's pins with V1 held by sources, which needs no probe inside the block. On the schematic at tt it showed no peaking at rest or at either full-scale peak, |Y| falling by 3 dB at 6.47 MHz at rest and 3.13 MHz at the peaks (8.36 and 4.43 MHz at ss_cold, 5.10 and 2.14 MHz at ff_hot), while the Tian probe gives the same loop 62° to 67°. The pole at the input device's source appears as a zero of the transadmittance, so the peaking stays flat at these margins and cannot yet tell a weaker loop. Above 50 MHz the cell's capacitive feedthrough lifts |Y| again, so the search stops there.
+
 ## Fifth order
 
 The entries below belong to gmc_ladder5, the fifth-order ladder with its 10 kHz range. Figures name the bench, corner and range that made them (schematic netlists, `signoff sim signoff/apu_gmc_ladder5.toml BENCH --corner CORNER --at low_range=RANGE`, where low_range 1 is the 10 kHz range).
