@@ -326,7 +326,7 @@ The gmloop bench no longer clones the termination cell inside gmc_int1. It probe
 
 The single cell gives 62.21° at ss_cold and 61.76° at ff_hot, against 63.4° and 63.0° in the whole ladder. bufloop gives 64.59°, 64.37° and 64.84° at tt, ss_cold and ff_hot, against 65.0°, 64.8° and 65.3°. With the other changes the whole filter at tt gave a cutoff of 50.106 kHz at code 3 (50.074 before), 28.36 dB at 150 kHz, −0.0181 dB at 1 kHz, cmfb margins of 68.48°, 74.85° and 69.38° on nodes 1 to 3, an op_settle of 66.94 µs and a model cutoff error of 1.495 % (`signoff sim signoff/apu_gmc_ladder.toml BENCH --corner tt`, gmc_int2 extracted).
 
-The configurations of the three drawn blocks wait in signoff/drafts/, which `make signoff` does not read, because their GDS do not exist yet. Each has the three corners of gmc_int2 and one row on the block alone. The int_cmfb benches of gmc_int1 and gmc_int3 load the integrator with its neighbours' input cells, node 1 with its two input cells on cmc too and node 3 with gmc_buf and the ADC's 2 pF. On the schematics they gave 68.54°, 69.42° and 67.27° for gmc_int1 and 69.07°, 70.07° and 67.64° for gmc_int3 at tt, ss_cold and ff_hot. bufslew gives 1.121 V/µs at tt in gmc_buf's configuration. At first these configurations used gmc_int2's shunt of 1e10 Ω, and both loops then started at −180° (an open-loop right-half-plane pole near 3 Hz on node 1). The shunts on the nodes of a cell's rppd string follow its input common mode and draw current from its tails, which outweighs the node's output conductance on a node with a termination cell. With the whole filter's 1e12 Ω both loops start at 0° with the same margin.
+The configurations of the three drawn blocks wait in signoff/drafts/, which `make signoff` does not read, because their GDS do not exist yet. Each has the three corners of gmc_int2 and one row on the block alone. The int_cmfb benches of gmc_int1 and gmc_int3 load the integrator with its neighbours' input cells, node 1 with its two input cells on cmc too and node 3 with gmc_buf and the ADC's 2 pF. On the schematics they gave 68.54°, 69.42° and 67.27° for gmc_int1 and 69.07°, 70.07° and 67.64° for gmc_int3 at tt, ss_cold and ff_hot. bufslew gives 1.119 V/µs at tt in gmc_buf's configuration. At first these configurations used gmc_int2's shunt of 1e10 Ω, and both loops then started at −180° (an open-loop right-half-plane pole near 3 Hz on node 1). The shunts on the nodes of a cell's rppd string follow its input common mode and draw current from its tails, which outweighs the node's output conductance on a node with a termination cell. With the whole filter's 1e12 Ω both loops start at 0° with the same margin.
 
 gmpeak, in gmc_int1's configuration, reads the transadmittance of xg21 at the block's pins with V1 held by sources, which needs no probe inside the block. On the schematic at tt it showed no peaking at rest or at either full-scale peak, |Y| falling by 3 dB at 6.47 MHz at rest and 3.13 MHz at the peaks (8.36 and 4.43 MHz at ss_cold, 5.10 and 2.14 MHz at ff_hot), while the Tian probe gives the same loop 62° to 67°. The pole at the input device's source appears as a zero of the transadmittance, so the peaking stays flat at these margins and cannot yet tell a weaker loop. Above 50 MHz the cell's capacitive feedthrough lifts |Y| again, so the search stops there.
 
