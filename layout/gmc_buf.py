@@ -2,12 +2,12 @@
 
 import sys
 
-from primitives import (CapacitorPair, Device, Router, Row, area_report, dummy, finish, plan_tracks, stack, start)
+from primitives import (apart, CapacitorPair, Device, Router, Row, area_report, dummy, finish, plan_tracks, stack, start)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/gmc_buf.gds"
 
 PORTS = ["inp", "inn", "outp", "outn", "vbn", "vbnc", "vbp", "vbpc", "vdd", "vss"]
-PAIRS = [("inp", "inn"), ("outp", "outn")]
+PAIRS = [("inp", "inn"), ("outp", "outn"), apart("p_s", "n_s"), apart("p_d", "n_d"), apart("p_t", "n_t"), apart("p_tq", "n_tq")]
 
 start("gmc_buf")
 
@@ -30,17 +30,17 @@ def follower(side, into, out):
 sides = {"p": follower("p", "inp", "outp"), "n": follower("n", "inn", "outn")}
 P, N = sides["p"], sides["n"]
 
-# tails (four units a side and the eighth unit) and their cascodes, both sides in one row
+# tails (four units a side and the eighth unit) and their cascodes, each in a row of its own
 tails = Row("tails", "n", [dummy("p", 4, 20), P["t"], N["t"], N["t"], P["t"], P["tq"], N["tq"],
-                           P["t"], N["t"], N["t"], P["t"], dummy("p", 4, 20),
-                           dummy("p", 8, 1), P["tc"], N["tc"], N["tc"], P["tc"], P["tqc"], N["tqc"],
-                           P["tc"], N["tc"], N["tc"], P["tc"], dummy("p", 8, 1)])
+                           P["t"], N["t"], N["t"], P["t"], dummy("p", 4, 20)])
+tail_cascodes = Row("tail_cascodes", "n", [dummy("p", 8, 1), P["tc"], N["tc"], N["tc"], P["tc"], P["tqc"], N["tqc"],
+                                           P["tc"], N["tc"], N["tc"], P["tc"], dummy("p", 8, 1)])
 
 # each follower's input and feedback devices as one common-centroid quad, in their own wells
 inputs = Row("inputs", "p", [
     item for side in "pn" for item in
     [dummy("p", 15, 0.75, True), sides[side]["i"], sides[side]["f"], sides[side]["f"], sides[side]["i"],
-     dummy("p", 15, 0.75, True)]], space=2.0)
+     dummy("p", 15, 0.75, True)]], space=1.1)
 
 # mirror loads, a matched pair a side, mirrored about the centre
 mirrors = Row("mirrors", "p", [dummy("n", 2, 16), P["d"], P["o"], N["o"], N["d"], dummy("n", 2, 16)])
@@ -53,8 +53,11 @@ lines, lines_top = plan_tracks(["outp", "outn", "vss"], PAIRS, 1.0)
 line_of = {net: y for net, y in lines}
 cap_pins = capacitors.draw(0.0, lines_top + 2.0, line_of.get)
 router.channel("capacitors", cap_pins, lines)
-rows = [mirrors, inputs, tails]
-row_top = stack(router, rows, capacitors.right + 4.0, lines_top + 1.0, PAIRS)
+
+# mirrors beside the capacitors, the other rows above them
+rows = [mirrors, inputs, tail_cascodes, tails]
+mirror_top = stack(router, [mirrors], capacitors.right + 4.0, lines_top + 1.0, PAIRS)
+row_top = stack(router, [inputs, tail_cascodes, tails], 0.0, max(mirror_top, capacitors.top + 1.0), PAIRS)
 
 x_spine = max([row.right for row in rows] + [capacitors.right]) + 3.0
 right = router.route(x_spine)

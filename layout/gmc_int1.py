@@ -2,13 +2,14 @@
 
 import sys
 
-from primitives import (CapacitorArray, CapacitorPair, Resistors, Router, Row, area_report, common_mode_amplifier,
-                        finish, plan_tracks, stack, start, transconductor, transconductor_rows)
+from primitives import (AMPLIFIER_PAIRS, transconductor_pairs, CLEAR, CapacitorArray, CapacitorPair, Resistors, Router, Row, area_report,
+                        common_mode_amplifier, finish, plan_tracks, stack, start, transconductor, transconductor_rows)
 
 OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/gmc_int1.gds"
 
 PORTS = ["v1p", "v1n", "v2p", "v2n", "vcm", "cmc_amp", "cmc", "vbn", "vbnc", "vbp", "vbpc", "vdd", "vss"]
-PAIRS = [("v1p", "v1n"), ("v2p", "v2n")]
+PAIRS = ([("v1p", "v1n"), ("v2p", "v2n")]
+         + transconductor_pairs("a") + transconductor_pairs("b") + AMPLIFIER_PAIRS)
 
 # main capacitor unit side
 # The 16 units of this side have the area of xc1a and xc1b in cells/gmc_int1.spice
@@ -38,14 +39,16 @@ router = Router(PORTS, PAIRS)
 lines, lines_top = plan_tracks(["v1p", "v1n", "vss", "cmc_amp"], PAIRS, 1.0)
 line_of = {net: y for net, y in lines}
 cap_pins = capacitor.draw(0.0, lines_top + 6.0, line_of.get)
-cap_pins += compensation.draw(capacitor.right + 4.0, lines_top + 2.0, line_of.get)
+cap_pins += compensation.draw(capacitor.right + 2.0, lines_top + 2.0, line_of.get)
 router.channel("capacitors", cap_pins, lines)
 
-# common-mode amplifier beside the capacitors, transconductors above with the resistors at the left
-cmfb_top = stack(router, cmfb_rows, compensation.right + 4.0, lines_top + 1.0, PAIRS)
-base = max(capacitor.top, cmfb_top) + 2.0
+# resistors at the left, the rows of both transconductors and the common-mode amplifier above the capacitors
+cascodes, loads, inputs, outputs, tail_cascodes, tails = gm_rows
+cmfb_n, cmfb_in, cmfb_p = cmfb_rows
+base = max(capacitor.top, compensation.top) + 2.0
 resistor_top = stack(router, [resistors], 0.0, base, PAIRS)
-gm_top = stack(router, gm_rows, resistors.right + 4.0, resistors.y_row - 2.0, PAIRS)
+gm_top = stack(router, [inputs, [loads, cmfb_n], [cascodes, cmfb_in], [tail_cascodes, cmfb_p], outputs, tails],
+               resistors.right + 4.0, resistors.y_row - CLEAR, PAIRS)
 
 rows = gm_rows + cmfb_rows + [resistors]
 x_spine = max([row.right for row in rows] + [compensation.right]) + 3.0

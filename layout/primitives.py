@@ -16,9 +16,10 @@ LAYERS = {
     "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
 }
 
-# routing grid
+# routing grid, and the space between a channel and a row's ring
 TRACK = 0.8
 VIA = 0.19
+CLEAR = 1.2
 
 # net that shields every differential pair in a channel and among the spines
 SHIELD = "vss"
@@ -26,6 +27,9 @@ SHIELD = "vss"
 layout = None
 top = None
 index = {}
+
+# offset of the shapes being drawn, and whether they are turned by 90 degrees
+frame = (0.0, 0.0, False)
 
 
 def start(name):
@@ -50,7 +54,14 @@ def um(value):
     return int(round(value * 1000))
 
 
+def place(x, y):
+    """A point of the current frame in the top cell's coordinates."""
+    dx, dy, turned = frame
+    return (dx - y, dy + x) if turned else (dx + x, dy + y)
+
+
 def box(layer, x0, y0, x1, y1):
+    (x0, y0), (x1, y1) = place(x0, y0), place(x1, y1)
     top.shapes(index[layer]).insert(db.Box(um(min(x0, x1)), um(min(y0, y1)), um(max(x0, x1)), um(max(y0, y1))))
 
 
@@ -60,7 +71,9 @@ def square(layer, x, y, size):
 
 def pcell(name, params, x, y):
     cell = layout.create_cell(name, "SG13_dev", {key: str(value) for key, value in params.items()})
-    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(um(x), um(y))))
+    x, y = place(x, y)
+    rotation = db.Trans.R90 if frame[2] else db.Trans.R0
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, um(x), um(y))))
     return cell
 
 
@@ -99,11 +112,35 @@ class Device:
         self.width = self.left + self.active + margin
         self.height = self.finger_w + (2.6 if well else 0.8)
 
+        # a long single-finger device stands turned by 90 degrees, its gate contact at the left
+        self.turned = self.fingers == 1 and l > w
+        if self.turned:
+            self.pad = 0.5 if well else 0.1
+            self.reach = 2.52 if well else 0.8
+            self.width, self.height = self.pad + w + self.reach + 0.68 + self.pad, self.width
+
     def area(self):
         return self.w * self.l
 
     def draw(self, x, y):
-        """Place at x (left edge of its footprint) with its active bottom at y; return its pins."""
+        """Place at x (left edge of its footprint) with its active bottom at y; return its pins.
+
+        A turned device is drawn in its own frame and takes y as the bottom of its footprint.
+        Its source stripe then lands at the bottom and its drain stripe at the top, so the
+        drain goes up to the channel above with the gate.
+        """
+        global frame
+        if not self.turned:
+            return self.draw_flat(x, y)
+        frame = (x + self.pad + self.w + self.reach, y, True)
+        pins = self.draw_flat(0.0, 0.0)
+        frame = (0.0, 0.0, False)
+        for number, pin in enumerate(pins):
+            pin.x, pin.y = x + self.pad + self.w + self.reach - pin.y, y + pin.x
+            pin.up = pin.up or number == 2
+        return pins
+
+    def draw_flat(self, x, y):
         origin = x + self.left
         name = "pmosHV" if self.kind == "p" else "nmosHV"
         pcell(name, {"w": f"{self.w:g}u", "l": f"{self.l:g}u", "ng": self.fingers}, origin, y)
@@ -207,7 +244,7 @@ class Resistors:
 class Row:
     """Devices side by side in a guard ring, with a channel of tracks below and above."""
 
-    def __init__(self, name, ring, items, space=1.0):
+    def __init__(self, name, ring, items, space=0.5):
         self.name, self.ring, self.items, self.space = name, ring, items, space
         self.body = max(item.height for item in items)
         self.width = sum(item.width for item in items) + space * (len(items) - 1)
@@ -406,6 +443,21 @@ class CapacitorPair:
 
 # routing
 
+def apart(p, n):
+    """A pair of nets inside a cell, routed with a shield between its halves as well.
+
+    The halves of a cell's inner nets carry opposite signals, so a coupling between them
+    would count twice on each, and on the loop node it would slow the cell's local loop."""
+    return (p, n, "apart")
+
+
+def pair_order(pair):
+    """Tracks or spines of one pair and the shields that follow it."""
+    if len(pair) > 2:
+        return [pair[0], SHIELD, pair[1], SHIELD]
+    return [pair[0], pair[1], SHIELD]
+
+
 def plan_tracks(nets, pairs, base):
     """Tracks of one channel from y base up: (net, y) in order, and the channel's top.
 
@@ -414,19 +466,19 @@ def plan_tracks(nets, pairs, base):
     same neighbours.
     """
     here = [pair for pair in pairs if pair[0] in nets or pair[1] in nets]
-    paired = {net for pair in here for net in pair}
+    paired = {net for pair in here for net in pair[:2]}
     plain = sorted(net for net in nets if net not in paired and not (here and net == SHIELD))
     order = list(plain)
     if here:
         order.append(SHIELD)
-        for p, n in here:
-            order += [p, n, SHIELD]
+        for pair in here:
+            order += pair_order(pair)
     tracks = [(net, base + TRACK * number) for number, net in enumerate(order)]
     return tracks, base + TRACK * max(len(order) - 1, 0)
 
 
 class Router:
-    """Channels of Metal3 tracks reached by Metal2 straps, and one Metal4 spine a net at the right."""
+    """Channels of Metal3 tracks reached by Metal2 straps, and Metal4 spines at the right."""
 
     def __init__(self, ports, pairs):
         self.ports, self.pairs = ports, pairs
@@ -436,7 +488,7 @@ class Router:
         self.channels.append((name, pins, tracks))
 
     def route(self, x_spine, label_at=None):
-        paired = {net for pair in self.pairs for net in pair}
+        paired = {net for pair in self.pairs for net in pair[:2]}
 
         # straps from pins to the nearest track of their net
         for name, pins, tracks in self.channels:
@@ -458,21 +510,60 @@ class Router:
         # a port that no device uses still gets its spine and label
         spined = sorted(net for net in set(count) | set(self.ports)
                         if (count.get(net, 0) > 1 or net in self.ports) and net not in paired)
-        used_pairs = [pair for pair in self.pairs if pair[0] in count or pair[1] in count]
-        order = [net for net in spined if net != SHIELD]
-        if used_pairs:
+        present = [pair for pair in self.pairs if pair[0] in count or pair[1] in count]
+        used_pairs = [pair for pair in present if set(pair[:2]) & set(self.ports)]
+        inner_pairs = [pair for pair in present if pair not in used_pairs
+                       and max(count.get(pair[0], 0), count.get(pair[1], 0)) > 1]
+        order = [net for net in spined if net != SHIELD and net in self.ports]
+        if present:
             order.append(SHIELD)
-            for p, n in used_pairs:
-                order += [p, n, SHIELD]
+            for pair in used_pairs:
+                order += pair_order(pair)
         elif SHIELD in spined:
             order.append(SHIELD)
-        spines = [(net, x_spine + TRACK * number) for number, net in enumerate(order)]
+
+        # inner nets share columns where their spans do not meet
+        span = {}
+        for name, pins, tracks in self.channels:
+            for net, y in tracks:
+                low, high = span.get(net, (y, y))
+                span[net] = (min(low, y), max(high, y))
+        for pair in present:
+            both = [span[net] for net in pair[:2] if net in span]
+            for net in pair[:2]:
+                span[net] = (min(low for low, high in both), max(high for low, high in both))
+        columns = []
+        inner = [net for net in spined if net != SHIELD and net not in self.ports]
+        for net in sorted(inner, key=lambda net: span[net]):
+            for column in columns:
+                if span[column[-1]][1] + 1.0 < span[net][0]:
+                    column.append(net)
+                    break
+            else:
+                columns.append([net])
+
+        # inner pairs share groups of columns (a half, a shield, the other half, a shield)
+        # behind one more shield, so that both halves have shields beside them
+        groups = []
+        for pair in sorted(inner_pairs, key=lambda pair: span[pair[0]]):
+            for group in groups:
+                if span[group[-1][0]][1] + 1.0 < span[pair[0]][0]:
+                    group.append(pair)
+                    break
+            else:
+                groups.append([pair])
+        if groups:
+            columns.append([SHIELD])
+        for group in groups:
+            columns += [[pair[0] for pair in group], [SHIELD], [pair[1] for pair in group], [SHIELD]]
+        spines = [(net, x_spine + TRACK * number) for number, column in enumerate(columns) for net in column]
+        spines += [(net, x_spine + TRACK * (len(columns) + number)) for number, net in enumerate(order)]
         x_of = {}
         for net, x in spines:
             x_of.setdefault(net, []).append(x)
         partner = {}
-        for p, n in used_pairs:
-            partner[p], partner[n] = n, p
+        for pair in present:
+            partner[pair[0]], partner[pair[1]] = pair[1], pair[0]
 
         # tracks to their spines, the two tracks of a pair over the same span
         reach = []
@@ -481,15 +572,16 @@ class Router:
             for net, y in tracks:
                 if net in partner:
                     xs = [pin.x for pin in pins if pin.net in (net, partner[net])]
-                    pair_left[net] = min(xs) if xs else None
-            group_left = [x for x in pair_left.values() if x is not None]
+                    xs += x_of.get(net, [])[:1] + x_of.get(partner[net], [])[:1]
+                    pair_left[net] = (min(xs), max(xs)) if xs else None
+            group_left = [span_x[0] for span_x in pair_left.values() if span_x is not None]
             for net, y in tracks:
                 xs = [pin.x for pin in pins if pin.net == net]
                 if net in partner:
-                    left = pair_left[net] if pair_left[net] is not None else min(group_left)
-                    end = max(x_of[net][0], x_of[partner[net]][0])
+                    left, end = pair_left[net] if pair_left[net] is not None else (min(group_left), min(group_left))
                     box("m3", left - 0.15, y - 0.15, end + 0.15, y + 0.15)
-                    square("via3", x_of[net][0], y, VIA)
+                    if net in x_of:
+                        square("via3", x_of[net][0], y, VIA)
                 elif net == SHIELD and partner:
                     left = min(xs + group_left) if (xs or group_left) else x_spine
                     end = max(x for name_, x in spines)
@@ -503,10 +595,14 @@ class Router:
                     box("m3", min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
                 reach.append(y)
 
-        # spines over the whole height, so the two spines of a pair are equal
+        # port, shield and pair spines over the whole height, so the two spines of a pair are
+        # equal, and every inner spine over its own span
         low, high = min(reach), max(reach)
         for net, x in spines:
-            box("m4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+            if net in self.ports or net == SHIELD or (net in partner and set((net, partner[net])) & set(self.ports)):
+                box("m4", x - 0.15, low - 0.15, x + 0.15, high + 0.15)
+            else:
+                box("m4", x - 0.15, span[net][0] - 0.15, x + 0.15, span[net][1] + 0.15)
 
         # port labels at the top of the spines
         for net in self.ports:
@@ -518,23 +614,109 @@ class Router:
         return self.right
 
 
-def stack(router, rows, x, y, pairs):
-    """Place rows bottom up from (x, y), each with its channel below and above; return the top."""
-    for row in rows:
-        below = sorted({pin.net for pin in row.pins_preview() if not pin.up})
-        tracks_below, channel_top = plan_tracks(below, pairs, y + 1.0)
-        y_row = channel_top + 2.0
-        pins = row.place(x, y_row)
-        row.y_row = y_row
+def plan_shared(lower, upper, pairs, base):
+    """Tracks of one channel between two bands, as plan_tracks gives them.
+
+    Nets of the band below alone come first and nets of the band above alone last, so that
+    straps from the two sides meet only where the shared nets and the pairs run.
+    """
+    nets = set(lower) | set(upper)
+    here = [pair for pair in pairs if pair[0] in nets or pair[1] in nets]
+    paired = {net for pair in here for net in pair[:2]}
+    plain = [net for net in nets if net not in paired and not (here and net == SHIELD)]
+    order = sorted(net for net in plain if net not in upper)
+    order += sorted(net for net in plain if net in upper and net in lower)
+    if here:
+        order.append(SHIELD)
+        for pair in here:
+            order += pair_order(pair)
+    order += sorted(net for net in plain if net not in lower)
+    tracks = [(net, base + TRACK * number) for number, net in enumerate(order)]
+    return tracks, base + TRACK * max(len(order) - 1, 0)
+
+
+def straps_cross(lower, upper, tracks):
+    """Whether a strap up from the band below would pass a strap down from the band above."""
+    def reach(pin, pick):
+        return pick(y for net, y in tracks if net == pin.net)
+
+    for low in lower:
+        top_y = reach(low, min)
+        for high in upper:
+            if abs(high.x - low.x) >= 0.8:
+                continue
+            if high.net != low.net and reach(high, max) <= top_y:
+                return True
+
+            # two straps of one net must land on the same spot or clear each other
+            if high.net == low.net and abs(high.x - low.x) > 0.001:
+                return True
+    return False
+
+
+def stack(router, bands, x, y, pairs, gap=2.5):
+    """Place bands of rows bottom up from (x, y) and return the top.
+
+    A band is a row or a list of rows side by side. The rows of a band share one channel
+    below and one above, and two bands share the channel between them unless a strap up
+    from the lower band would pass a strap down from the upper one.
+    """
+    pending, pending_name, pending_base = None, "", 0.0
+    for band in bands:
+        rows = band if isinstance(band, list) else [band]
+        name = "+".join(row.name for row in rows)
+
+        # down pins at their places, from a preview of each row
+        previews = [[pin for pin in row.pins_preview() if not pin.up] for row in rows]
+
+        def down_pins(shift):
+            pins = []
+            cursor = x + shift
+            for row, row_pins in zip(rows, previews):
+                pins += [Pin(pin.net, pin.x + cursor, pin.y, pin.up) for pin in row_pins]
+                cursor += row.outer_width + gap
+            return pins
+
+        below = sorted({pin.net for row_pins in previews for pin in row_pins})
+
+        # share the channel with the band below where the straps allow, moving the band
+        # a little to the right if that clears them
+        shared = None
+        shift = 0.0
+        if pending is not None:
+            above = sorted({pin.net for pin in pending})
+            tracks, channel_top = plan_shared(above, below, pairs, pending_base)
+            for step in range(16):
+                if not straps_cross(pending, down_pins(0.4 * step), tracks):
+                    shared, shift = tracks, 0.4 * step
+                    break
+            if shared is None:
+                tracks_above, channel_top = plan_tracks(above, pairs, pending_base)
+                router.channel(pending_name + " above", pending, tracks_above)
+                y = channel_top + 1.0
+        if shared is None:
+            tracks, channel_top = plan_tracks(below, pairs, y + 1.0)
+        y_row = channel_top + CLEAR
+
+        pins = []
+        cursor = x + shift
+        for row in rows:
+            pins += row.place(cursor, y_row)
+            row.y_row = y_row
+            cursor = row.right + gap
         down = [pin for pin in pins if not pin.up]
-        up = [pin for pin in pins if pin.up]
-        assert {pin.net for pin in down} == set(below), row.name
-        above = sorted({pin.net for pin in up})
-        tracks_above, channel_top = plan_tracks(above, pairs, row.top + 2.0)
-        router.channel(row.name + " below", down, tracks_below)
-        router.channel(row.name + " above", up, tracks_above)
-        y = channel_top + 1.0
-    return y
+        assert {pin.net for pin in down} == set(below), name
+        if shared is None:
+            router.channel(name + " below", down, tracks)
+        else:
+            router.channel(pending_name + " and " + name, pending + down, tracks)
+        pending = [pin for pin in pins if pin.up]
+        pending_name, pending_base = name, max(row.top for row in rows) + CLEAR
+
+    # the top band's own channel above
+    tracks_above, channel_top = plan_tracks(sorted({pin.net for pin in pending}), pairs, pending_base)
+    router.channel(pending_name + " above", pending, tracks_above)
+    return channel_top + 1.0
 
 
 def area_report(name, drawn, width, height):
@@ -590,7 +772,7 @@ def common_mode_amplifier(outp, outn, cmc):
         Device("p", 2, 20, ["c_sb", "c_dout"], outn, well=True),
         Device("p", 2, 20, ["c_sb", "c_dref"], "vcm", well=True),
         Device("p", 2, 20, ["c_sa", "c_dref"], "vcm", well=True),
-        dummy("p", 2, 20, True)], space=2.0)
+        dummy("p", 2, 20, True)], space=1.1)
     bottom_row = Row("cmfb_n", "p", [
         dummy("n", 2, 20),
         Device("n", 2, 20, ["vss", "c_dout"], "c_dout"),
@@ -616,9 +798,19 @@ def transconductor_rows(cells, first, second):
     inputs = Row("inputs", "p", [
         item for cell in (first, second) for item in
         [dummy("p", 10, 2, True), cells[cell]["ia"], cells[cell]["ib"], cells[cell]["ib2"], cells[cell]["ia2"],
-         dummy("p", 10, 2, True)]], space=2.0)
+         dummy("p", 10, 2, True)]], space=1.1)
     loads = Row("loads", "p", [dummy("n", 2, 20)] + both({
         first: ["la", "fa", "ma", "mb", "fb", "lb"], second: ["la", "fa", "ma", "mb", "fb", "lb"]}) + [dummy("n", 2, 20)])
     cascodes = Row("cascodes", "p", [dummy("n", 4, 1)] + both({
         first: ["fca", "mca", "mcb", "fcb"], second: ["fca", "mca", "mcb", "fcb"]}) + [dummy("n", 4, 1)])
     return [cascodes, loads, inputs, outputs, tail_cascodes, tails]
+
+
+def transconductor_pairs(cell):
+    """The two halves of every net inside one gmc_gm, routed as pairs like the ports."""
+    p = cell + "_"
+    return [apart(p + name + "a", p + name + "b") for name in ("s", "d", "t", "f", "m", "o")]
+
+
+# the two halves inside gmc_cmfb
+AMPLIFIER_PAIRS = [apart("c_sa", "c_sb")]
