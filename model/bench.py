@@ -118,14 +118,17 @@ def load_admittance(frequency, current_p, current_n, target=CAP_FREQUENCY, drive
 
 
 def internal_pole(frequency, transadmittance, gm, band=POLE_BAND):
-    """Pole of Gm/(1 + jf/fp), from the slope of Im(Gm/Y) against f over the band."""
+    """Pole of Gm/(1 + jf/fp), from the slope of Im(Gm/Y) against f over the band.
+
+    A negative pole stands for a net lead in the band, as the wiring on a drawn cell's
+    source nodes gives; it has the same phase in the band as a zero at -fp."""
     keep = (frequency >= band[0]) & (frequency <= band[1])
     if np.count_nonzero(keep) < 3:
         raise BenchError("too few points in the band of the pole fit")
     ratio = gm / transadmittance[keep]
     slope = np.sum(frequency[keep] * ratio.imag) / np.sum(frequency[keep] ** 2)
-    if slope <= 0:
-        raise BenchError(f"the transadmittance shows no lagging pole (slope {slope:g})")
+    if slope == 0 or not np.isfinite(slope):
+        raise BenchError(f"the transadmittance shows no pole or lead (slope {slope:g})")
     return 1.0 / slope
 
 
@@ -294,7 +297,13 @@ def main(argv=None):
         vd, (idiff,) = read_table(os.path.join(folder, "gm_dc.txt"), 1, False)
         gm, g3 = transconductance(vd, idiff)
         frequency, (y_p, y_n, in_p, in_n) = read_table(os.path.join(folder, "gm_ac.txt"), 4, True)
-        pole = internal_pole(frequency, y_p - y_n, gm)
+        pole_schematic = internal_pole(frequency, y_p - y_n, gm)
+
+        # take the pole from the drawn cell of node 1, which stands for the six cells of the drawn integrators
+        frequency_drawn, (hold_p, hold_n) = read_table(os.path.join(folder, "drawn_ac.txt"), 2, True)
+        y_drawn = hold_p - hold_n
+        pole = internal_pole(frequency_drawn, y_drawn, y_drawn[0])
+        print(f"cell pole {pole_schematic / 1e6:.4g} MHz alone, {pole / 1e6:.4g} MHz in gmc_int1", file=sys.stderr)
         _, c_in = load_admittance(frequency, in_p, in_n)
         frequency, (out_p, out_n) = read_table(os.path.join(folder, "gm_out_ac.txt"), 2, True)
         go, c_out = load_admittance(frequency, out_p, out_n)

@@ -54,6 +54,12 @@ def _positive(name, value):
         raise ModelError(f"{name} must be a positive number, not {value!r}")
 
 
+def _nonzero(name, value):
+    """A pole in hertz; a negative one stands for a lead in the band, an infinite one for none."""
+    if not _is_number(value) or value == 0 or value == -math.inf:
+        raise ModelError(f"{name} must be a nonzero number, not {value!r}")
+
+
 def _not_negative(name, value):
     if not _is_number(value) or value < 0 or math.isinf(value):
         raise ModelError(f"{name} must be a finite number of at least 0, not {value!r}")
@@ -78,7 +84,7 @@ class Cell:
         if math.isinf(self.gm_s):
             raise ModelError("gm_s must be finite")
         _finite("go_s", self.go_s)
-        _positive("pole_hz", self.pole_hz)
+        _nonzero("pole_hz", self.pole_hz)
         _finite("g3_a_per_v3", self.g3_a_per_v3)
         _not_negative("noise_white_v2_per_hz", self.noise_white_v2_per_hz)
         _not_negative("noise_corner_hz", self.noise_corner_hz)

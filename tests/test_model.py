@@ -260,7 +260,7 @@ def test_parameter_file_with_override(tmp_path):
     ({"extra": ["v1_to_1.gain = 3e-6"]}, "unknown cell field"),
     ({"extra": ["c1_f = 1e-11"]}, "given twice"),
     ({"replace": {"c2_f": "c2_f = -2e-11"}}, "c2_f must be a positive"),
-    ({"extra": ["v2_to_3.pole_hz = -1e6"]}, "pole_hz must be a positive"),
+    ({"extra": ["v2_to_3.pole_hz = 0"]}, "pole_hz must be a nonzero"),
 ])
 def test_bad_parameter_file_fails(tmp_path, change, message):
     path = write_parameters(tmp_path / "bad.params", **change)
@@ -303,3 +303,11 @@ def test_records_script(tmp_path):
 def test_records_script_rejects_bad_file(tmp_path):
     path = write_parameters(tmp_path / "bad.params", drop="gm_s")
     assert records.main([str(path), "--out", str(tmp_path / "out")]) == 1
+
+
+def test_lead_lowers_the_cutoff(ideal):
+    print("checking that a lead in the cells (negative pole) moves the cutoff the other way from a lag")
+    lag = ladder.cutoff_hz(ladder.with_cells(ideal, pole_hz=3e6))
+    lead = ladder.cutoff_hz(ladder.with_cells(ideal, pole_hz=-3e6))
+    plain = ladder.cutoff_hz(ideal)
+    assert lag > plain > lead

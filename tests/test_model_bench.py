@@ -50,8 +50,10 @@ def test_internal_pole():
     for pole in (5e6, 10e6):
         transadmittance = 3.3e-6 / (1 + 1j * FREQUENCY / pole)
         assert bench.internal_pole(FREQUENCY, transadmittance, 3.3e-6) == pytest.approx(pole, rel=1e-3)
+    lead = bench.internal_pole(FREQUENCY, 3.3e-6 / (1 - 1j * FREQUENCY / 5e6), 3.3e-6)
+    assert lead == pytest.approx(-5e6, rel=1e-3)
     with pytest.raises(bench.BenchError):
-        bench.internal_pole(FREQUENCY, 3.3e-6 / (1 - 1j * FREQUENCY / 5e6), 3.3e-6)
+        bench.internal_pole(FREQUENCY, np.full(len(FREQUENCY), 3.3e-6 + 0j), 3.3e-6)
 
 
 def test_noise_fit():

@@ -37,6 +37,19 @@ icmc2 cmc2 0 0.667u
 xcmc2 cmc2 cmc2 vdd vdd sg13_hv_pmos w=4u l=20u
 xcell2 cm cm outp2 outn2 cmc2 vbn2 vbnc2 vbp2 vbpc2 vdd 0 gmc_gm
 
+* the node 1 integrator as drawn, node 2 driven, node 1 held at vcm
+* Its cell from node 2 is the only one that the drive reaches, and in the
+* drawn block it carries the wiring of the layout on its inner nets.
+iref5 vdd iref5 1u
+rref5 vdd iref5 50meg
+xbias5 iref5 vbn5 vbnc5 vbp5 vbpc5 vdd 0 gmc_bias
+vdrive vd5 0 dc 0 ac 1
+edrivep in2p cm vd5 0 0.5
+edriven in2n cm vd5 0 -0.5
+vholdp hold1p 0 1.2
+vholdn hold1n 0 1.2
+xint1 hold1p hold1n in2p in2n cm cmc5 cmc5 vbn5 vbnc5 vbp5 vbpc5 vdd 0 gmc_int1
+
 * common-mode amplifier, its sense pins driven
 vsensep cmfbp 0 dc 1.2 ac 0.5
 vsensen cmfbn 0 dc 1.2 ac -0.5
@@ -82,6 +95,7 @@ optran 0 0 0 50n 150u 0
 ac dec 20 1k 100meg
 wrdata gm_ac.txt i(voutp) i(voutn) i(einp) i(einn)
 wrdata gm_out_ac.txt i(voutp2) i(voutn2)
+wrdata drawn_ac.txt i(vholdp) i(vholdn)
 wrdata cmfb_ac.txt i(vsensep) i(vsensen)
 wrdata buf_ac.txt v(bufoutp) v(bufoutn) i(vbufp) i(vbufn)
 wrdata trim_ac.txt i(vtrimp0) i(vtrimn0) i(vtrimp1) i(vtrimn1) i(vtrimp2) i(vtrimn2) i(vtrimp3) i(vtrimn3) i(vtrimp4) i(vtrimn4) i(vtrimp5) i(vtrimn5) i(vtrimp6) i(vtrimn6) i(vtrimp7) i(vtrimn7)
