@@ -26,5 +26,5 @@ xmd d d vss vss sg13_hv_nmos w=2u l=16u ; narrow and long, so little of its nois
 xmo out d vss vss sg13_hv_nmos w=2u l=16u ; matches xmd, long so that it adds little output conductance
 
 * output capacitor
-xcc out vss cap_cmim w=14.1u l=14.1u ; 0.3 pF holds the crossover below the mirror pole with the ADC capacitor off
+xcc out vss cap_cmim w=11.55u l=11.55u ; 0.2 pF, with the drawn output wiring (about 0.1 pF) holds the crossover below the mirror pole with the ADC capacitor off, and leaves the slew into the ADC above 1 V/us at ss_cold
 .ends

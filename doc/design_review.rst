@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the ladder was reviewed before any circuit was sized, and a second reading of the plan added case R1. The first circuit and the revised plan (output buffer, drawn gmc_int2, planted faults) were then read again, which added cases RV1 to RV5 and AR1 to AR3. Each finding below is a case that breaks the plan, worked from the specification, the plan and, for the later cases, the first circuit. The table gives the fix taken into the design and the bench or run that covers it. Figures come from the whole run of the README table (``signoff run signoff/apu_gmc_ladder.toml`` with gmc_int2 extracted) unless a block run is named. The gm figures come from ``make gm`` and the trim switch figures from ``make trim``.
+The plan of the ladder was reviewed before any circuit was sized, and a second reading of the plan added case R1. The first circuit and the revised plan (output buffer, drawn gmc_int2, planted faults) were then read again, which added cases RV1 to RV5 and AR1 to AR3. The drawing of every block in the signal path added cases L1 to L3. Each finding below is a case that breaks the plan, worked from the specification, the plan and, for the later cases, the first circuit. The table gives the fix taken into the design and the bench or run that covers it. Figures come from the whole run of the README table (``signoff run signoff/apu_gmc_ladder.toml`` with gmc_int2 extracted) unless a block run is named. The gm figures come from ``make gm`` and the trim switch figures from ``make trim``.
 
 .. list-table::
    :header-rows: 1
@@ -101,12 +101,27 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - The loop probes named nets and instances inside gmc_int2, which the flat extraction does not keep.
      - serious
      - Every integrator brings cmc_amp and cmc out as ports, joined in gmc_ladder, and each node's loop is broken there. The local loop of gmc_gm is judged on a schematic cell connected as node 1's termination and held at V1's full-scale peak, and the buffer's loop on a schematic gmc_buf that its fixture brings itself.
-     - cmfb, gmloop and bufloop on the extracted configuration; int_cmfb in signoff/gmc_int2.toml, and in the configurations of gmc_int1 and gmc_int3 that wait in signoff/drafts/ for their GDS.
+     - cmfb, gmloop and bufloop on the extracted configuration; int_cmfb in signoff/gmc_int1.toml, gmc_int2.toml and gmc_int3.toml on each extraction.
    * - AR3
      - The overload margin was overstated. At full scale the feedback device of a cell fed by V1 cuts off 2.1 dB above full scale at tt and 1.3 dB at ff_hot.
      - moderate
      - The overload run adds 0.5 V peak near 50 kHz to 0.8 V peak at 45 kHz and the rail cases. The model bench gives the overload point at each corner from the cell's own DC sweep, and the datasheet gives the margin.
      - ``make overload``: every node and the buffer's outputs back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the present circuit (design notes); ``make model-records`` for the overload point and THD up to it.
+   * - L1
+     - The first drawn gmc_int2 coupled its nets unevenly (v2p 91.0 fF and v2n 129.5 fF to vss, 22.6 fF from v1p to v3n, 23.6 fF from v3p to vdd), so 1 V on vdd gave −51.5 dB and on vcm −47.0 dB of differential output at 50 kHz, against −129.2 and −117.7 dB with the schematic. Balancing the ports alone was not enough. With every block drawn and only the ports balanced, the inner nets of each cell's halves gave −43.8 and −37.9 dB.
+     - serious
+     - Each main capacitor is split into rows of opposite orientation. Every pair of ports runs side by side between vss shields over equal spans, and so does each pair of inner halves, with a shield between the halves as well and spine columns of its own.
+     - balance_total and balance_coupling rows in each drawn block's configuration (benches/balance.py): at most 0.23 % and 0.97 fF. The psrr row of the whole filter, at most −60 dB at 50 kHz from vdd and vcm: −88.7 dB and −74.3 dB at worst over the three corners (commit 898b42c, design notes).
+   * - L2
+     - The first drawn gmc_int2 took 116,100 µm², about seven times the area of its own devices and capacitors.
+     - moderate
+     - One module of layout primitives with long devices turned by 90°, rows in bands that share their channels, and narrow dummy strips round each capacitor array.
+     - the area that each layout script prints: 6.11 to 9.42 times (gmc_int2 75,780 µm²), not yet within three times (signoff/pending).
+   * - L3
+     - Once gmc_int1 is drawn no bench can break the local loop of a cell fed by V1, and the drawn wiring loads the cells' inner nodes. With the inner halves side by side each loop node carried 105 fF to its other half, the drawn cell peaked by 6.5 dB, and the model missed the transistors' cutoff by 6.4 %.
+     - moderate
+     - The inner halves are shielded from each other. gmloop judges a schematic gmc_gm fed at V1's full-scale peak, and gmpeak reads the drawn cell's transadmittance at the block's pins beside it. The model takes its cell pole from the drawn gmc_int1.
+     - gm_loop_phase_margin on the schematic cell; gmpeak on gmc_int1: 1.73 dB at rest on the extraction, none on the schematic; model_cutoff 1.54 % at tt and 1.76 % at ss_cold (design notes).
 
 Fifth order
 -----------

@@ -46,7 +46,7 @@ inputs = Row("inputs", "p", [
 mirrors = Row("mirrors", "p", [dummy("n", 2, 16), P["d"], P["o"], N["o"], N["d"], dummy("n", 2, 16)])
 
 # output capacitors to vss, one unit a side
-capacitors = CapacitorPair("outp", "outn", "vss", 14.1)
+capacitors = CapacitorPair("outp", "outn", "vss", 11.55)
 
 router = Router(PORTS, PAIRS)
 lines, lines_top = plan_tracks(["outp", "outn", "vss"], PAIRS, 1.0)

@@ -326,9 +326,63 @@ The gmloop bench no longer clones the termination cell inside gmc_int1. It probe
 
 The single cell gives 62.21° at ss_cold and 61.76° at ff_hot, against 63.4° and 63.0° in the whole ladder. bufloop gives 64.59°, 64.37° and 64.84° at tt, ss_cold and ff_hot, against 65.0°, 64.8° and 65.3°. With the other changes the whole filter at tt gave a cutoff of 50.106 kHz at code 3 (50.074 before), 28.36 dB at 150 kHz, −0.0181 dB at 1 kHz, cmfb margins of 68.48°, 74.85° and 69.38° on nodes 1 to 3, an op_settle of 66.94 µs and a model cutoff error of 1.495 % (`signoff sim signoff/apu_gmc_ladder.toml BENCH --corner tt`, gmc_int2 extracted).
 
-The configurations of the three drawn blocks wait in signoff/drafts/, which `make signoff` does not read, because their GDS do not exist yet. Each has the three corners of gmc_int2 and one row on the block alone. The int_cmfb benches of gmc_int1 and gmc_int3 load the integrator with its neighbours' input cells, node 1 with its two input cells on cmc too and node 3 with gmc_buf and the ADC's 2 pF. On the schematics they gave 68.54°, 69.42° and 67.27° for gmc_int1 and 69.07°, 70.07° and 67.64° for gmc_int3 at tt, ss_cold and ff_hot. bufslew gives 1.119 V/µs at tt in gmc_buf's configuration. At first these configurations used gmc_int2's shunt of 1e10 Ω, and both loops then started at −180° (an open-loop right-half-plane pole near 3 Hz on node 1). The shunts on the nodes of a cell's rppd string follow its input common mode and draw current from its tails, which outweighs the node's output conductance on a node with a termination cell. With the whole filter's 1e12 Ω both loops start at 0° with the same margin.
+Each drawn block has its own configuration (signoff/gmc_int1.toml, gmc_int3.toml and gmc_buf.toml, as gmc_int2.toml) with the three corners of gmc_int2 and one row on the block alone. The int_cmfb benches of gmc_int1 and gmc_int3 load the integrator with its neighbours' input cells, node 1 with its two input cells on cmc too and node 3 with gmc_buf and the ADC's 2 pF. On the schematics they gave 68.54°, 69.42° and 67.27° for gmc_int1 and 69.07°, 70.07° and 67.64° for gmc_int3 at tt, ss_cold and ff_hot. bufslew gives 1.119 V/µs at tt in gmc_buf's configuration. At first these configurations used gmc_int2's shunt of 1e10 Ω, and both loops then started at −180° (an open-loop right-half-plane pole near 3 Hz on node 1). The shunts on the nodes of a cell's rppd string follow its input common mode and draw current from its tails, which outweighs the node's output conductance on a node with a termination cell. With the whole filter's 1e12 Ω both loops start at 0° with the same margin.
 
-gmpeak, in gmc_int1's configuration, reads the transadmittance of xg21 at the block's pins with V1 held by sources, which needs no probe inside the block. On the schematic at tt it showed no peaking at rest or at either full-scale peak, |Y| falling by 3 dB at 6.47 MHz at rest and 3.13 MHz at the peaks (8.36 and 4.43 MHz at ss_cold, 5.10 and 2.14 MHz at ff_hot), while the Tian probe gives the same loop 62° to 67°. The pole at the input device's source appears as a zero of the transadmittance, so the peaking stays flat at these margins and cannot yet tell a weaker loop. Above 50 MHz the cell's capacitive feedthrough lifts |Y| again, so the search stops there.
+gmpeak, in gmc_int1's configuration, reads the transadmittance of xg21 at the block's pins with V1 held by sources, which needs no probe inside the block. On the schematic at tt it showed no peaking at rest or at either full-scale peak, |Y| falling by 3 dB at 6.47 MHz at rest and 3.13 MHz at the peaks (8.36 and 4.43 MHz at ss_cold, 5.10 and 2.14 MHz at ff_hot), while the Tian probe gives the same loop 62° to 67°. On the extraction of the drawn gmc_int1 (commit 898b42c) it gave 1.73 dB of peaking at rest and none at the peaks (−0.003 dB), with |Y| down 3 dB at 13.1 MHz at rest and 11.3 MHz at the peaks (`signoff sim signoff/gmc_int1.toml gmpeak --corner tt`, with and without `--schematic`). The drawn cell's transadmittance thus reaches twice as far and rises before it falls, which the wiring on its source nodes explains (entry below), while the schematic cell's falls from its loop's pole. The two figures do not measure the same thing, so gmpeak is recorded beside the probe and has no row.
+
+## Drawn blocks
+
+layout/primitives.py holds the device, row, band, channel, resistor-array and capacitor-array code, and layout/gmc_int1.py, gmc_int2.py, gmc_int3.py and gmc_buf.py hold only each block's placement and nets (`make layout` draws all four and their pictures). Long devices (L greater than W) are drawn turned by 90°, so a row of them is narrow and tall. Rows stand side by side in bands that share their channels of Metal3 tracks, and every port runs on a Metal4 spine at the right edge. Every differential pair of ports runs as two tracks side by side over the same span, with a vss shield track on each side, and its two spines stand side by side between vss shields over the whole height. The halves of every net inside a cell (the sources, loop nodes, tails and mirrors of each gmc_gm, the tail nodes of gmc_cmfb, every inner net of the buffer's two followers) run the same way but with a shield between the halves as well, and join their channels on spine columns of their own beside the ports. Each main capacitor is 16 units in four rows, the rows alternately the other way round (top plate on p in rows 1 and 4, on n in rows 2 and 3), inside narrow dummy strips, with its p and n buses on TopMetal1 at the left and right.
+
+The balance script, benches/balance.py, reads an extraction and prints for each pair the capacitance of each side to vss and to every other net, the difference of the totals and the largest difference of the coupling to one net. A net inside a block is compared with its own half (xg12_sa against xg12_sb, xfp_s against xfn_s), because the two sides of a pair couple to the two halves of a cell as a matter of course. Each drawn configuration now has the rows balance_total (at most 5 %) and balance_coupling (at most 2 fF) on that figure. The extractions of commit 898b42c gave:
+
+| Block | Pair | Total p / n (fF) | To vss p / n (fF) | Totals differ (%) | Largest coupling difference (fF, to) |
+|---|---|---|---|---|---|
+| gmc_int1 | v1p/v1n | 303.1 / 302.8 | 143.6 / 143.3 | 0.12 | 0.97 (xgt1_fb) |
+| gmc_int1 | v2p/v2n | 105.5 / 105.5 | 53.0 / 53.0 | 0.01 | 0.09 (vdd) |
+| gmc_int2 | v2p/v2n | 306.2 / 306.4 | 150.2 / 150.5 | 0.09 | 0.97 (xg12_fa) |
+| gmc_int2 | v1p/v1n | 117.4 / 117.4 | 58.8 / 58.9 | 0.01 | 0.10 (vdd) |
+| gmc_int2 | v3p/v3n | 110.8 / 110.8 | 55.7 / 55.7 | 0.01 | 0.09 (vdd) |
+| gmc_int3 | v3p/v3n | 298.1 / 297.6 | 141.2 / 140.8 | 0.18 | 0.97 (xg23_fa) |
+| gmc_int3 | v2p/v2n | 112.6 / 112.6 | 56.3 / 56.4 | 0.01 | 0.10 (vdd) |
+| gmc_buf | inp/inn | 53.5 / 53.6 | 26.1 / 26.2 | 0.23 | 0.19 (outn) |
+| gmc_buf | outp/outn | 106.4 / 106.3 | 54.4 / 54.5 | 0.07 | 0.36 (xfp_d) |
+
+The first drawn gmc_int2 had 91.0 and 129.5 fF from v2p and v2n to vss, because its main capacitor had every bottom plate on v2n, and 22.6 fF from v1p to v3n and 23.6 fF from v3p to vdd, from tracks that ran beside one side of a pair only. The script reproduces those figures on that layout (91.26 and 127.77 fF on the unit of 18.15 µm that followed it, and 90.96 and 129.48 fF on the 18.5 µm unit of the note, scratch extractions).
+
+With every block drawn, the psrr bench (1 V of AC on vdd, then on vcm, then on both inputs) gave at 50 kHz:
+
+| Run (tt unless named) | From vdd (dB) | From vcm (dB) |
+|---|---|---|
+| schematics, every block | −129.2 | −117.7 |
+| first drawn gmc_int2 only | −51.2 | −46.8 |
+| every block drawn, ports balanced, inner nets not (layout of commit 5640f93) | −43.8 | −37.9 |
+| that layout with one drawn block at a time: gmc_int1, gmc_int2, gmc_int3, gmc_buf | −50.3, −56.3, −51.5, −81.1 | −43.6, −46.0, −42.2, −69.1 |
+| inner halves as pairs side by side too (scratch layout) | −94.5 | −75.8 |
+| packed, inner halves on shared spine columns (scratch layout) | −59.0 | −69.5 |
+| commit 898b42c, inner halves apart | −91.4 | −75.1 |
+| commit 898b42c at ss_cold (code 0), ff_hot (code 6) | −88.7, −91.1 | −74.3, −75.6 |
+
+So the balance of the ports alone did not give the rejection. The inner nets of the first full drawing sat in channels in name order, beside different neighbours and over different lengths, and the tail and source nodes of one half coupled 5 to 50 fF more to vss or vdd than the other's (xg12_sa 30.7 against 16.6 fF to vss, xfp_s 29.7 against 3.1 fF to vdd). Routing every inner half as a shielded pair brought them within 3.3 %, and the packed layout kept that only once each inner pair had spine columns of its own between shields. The psrr row (at most −60 dB from vdd and from vcm at 50 kHz, every corner) is met, worst −74.3 dB from vcm at ss_cold (`signoff sim signoff/apu_gmc_ladder.toml psrr --corner CORNER` on commit 898b42c).
+
+The inner halves side by side first coupled each loop node to its own other half by 105 fF and to vss by 135 fF, and its tracks ran out to the spines at the right edge. The drawn gmc_int1 then showed 6.5 dB of peaking in gmpeak at rest, and the model's cutoff missed the transistors' by 6.4 % at tt. The halves now have a shield between them too, the devices are turned and packed, and the loop node carries 77 fF (xgt1_da, 70 fF of it to vss). The source node of each input device still carries 126 to 140 fF of wiring and well (xg21_sa, xgt1_sa), which puts a zero of about 1/(πRC) ≈ 4 MHz into the cell's transadmittance, a small lead at the cutoff. The model first took its cell pole from the schematic gmc_gm and missed the transistors by 2.83 % at tt and 3.29 % at ss_cold against 3 %. It now takes the pole from the drawn gmc_int1 (node 2 driven, node 1 held), which stands for the six cells of the drawn integrators, and a negative pole stands for a net lead. That gave 12.67 MHz at tt and 62.16 MHz at ss_cold against 4.24 and 5.17 MHz for the schematic cell, and cutoff errors of 1.54 % and 1.76 % (`signoff sim signoff/apu_gmc_ladder.toml model --corner CORNER`, commit 5b1ac57).
+
+The drawn wiring added capacitance to every node, so code 3 now gives 48.65 kHz at tt (50.07 kHz with only gmc_int2 drawn and wire-load estimates on the others), and the trim search keeps code 3 there, code 0 at ss_cold and code 6 at ff_hot. The main capacitors were not resized, because the trim takes the shift out, but the nominal sits 2.7 % below 50 kHz.
+
+Areas, against the summed area of each block's drawn devices and capacitors (dummies included, gate area W·L for MOS, w·l for rppd and cap_cmim), as the layout scripts print them:
+
+| Block | First drawing | Now | Ratio now |
+|---|---|---|---|
+| gmc_int1 | 99,011 µm² | 69,946 µm² (179.4 × 389.8 µm) | 7.46 |
+| gmc_int2 | 116,100 µm² (first cut), 108,142 µm² | 75,780 µm² (184.2 × 411.4 µm) | 6.11 |
+| gmc_int3 | 99,011 µm² | 69,946 µm² | 7.46 |
+| gmc_buf | 34,109 µm² | 15,327 µm² (107.4 × 142.7 µm), output capacitors of 0.2 pF (entry below) | 10.25 |
+
+Packing alone (turned devices, shared channels, closer rows) brought gmc_int2 to 58,778 µm² (4.74), but the shields and spine columns of the inner pairs, which the rejection needs, took it back to 75,780 µm². None reaches three times its devices. Most of the rest is channels and spines, the 100 µm band of the main capacitor under the rows, and empty space above the resistor array, so the next step is routing nearby nets locally instead of through channels and spines. It stays listed in signoff/pending.
+
+## The drawn buffer's slew at ss_cold
+
+With gmc_buf drawn, its output carries some 106 fF of wiring (54 fF to vss), and bufslew fell from 1.119 to 1.050 V/µs at tt and to 0.984 V/µs at ss_cold against 1 V/µs (`signoff sim signoff/gmc_buf.toml bufslew --corner CORNER`, commit 5b1ac57). The rising edge is the tail current of 2.75 µA into the output capacitor, the ADC's 2 pF and the wiring. The buffer's current has no room for more tail (5.87 µA at ff_hot against 6 µA). The output capacitor xcc is now 0.2 pF instead of 0.3 pF, because the drawn wiring does part of its work of holding the crossover below the mirror pole with the ADC capacitor off. That gave 1.090, 1.022 and 1.166 V/µs at tt, ss_cold and ff_hot on the extraction, and bufloop, which judges the schematic buffer, 65.73°, 65.42° and 66.22° against 64.59°, 64.37° and 64.84° before.
 
 ## Fifth order
 
