@@ -118,22 +118,11 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # signoff run on every configuration, then the pending list
-# The configurations run at once, each into its own log, so that the short runs of one
-# fill the cores that the long last runs of another leave idle; the logs are printed in turn.
 signoff: setup layout
-	@mkdir -p build/signoff-logs; \
+	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "signoff run $$config (log build/signoff-logs/$$name.log)"; \
-		( PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config > build/signoff-logs/$$name.log 2>&1; \
-		  echo $$? > build/signoff-logs/$$name.status ) & \
-	done; \
-	wait; \
-	passed=0; failed=0; \
-	for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "==== signoff run $$config"; cat build/signoff-logs/$$name.log; \
-		if [ "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 ]; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+		echo "signoff run $$config"; \
+		if PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
 	done; \
 	echo "pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	echo "signoff: $$passed passed, $$failed failed"; \

@@ -119,11 +119,13 @@ xtrim5 vp vn vcm trim2 trim1 trim0 vdd 0 gmc_trim5 cu=14.7u sw=1u
 * range units' gates too; the check below stops the run if a range line has not
 * joined its bias line. 250 ns steps failed at the first point in that range,
 * and 100 ns steps at ss_cold for some of the integrators. Through the supply
-* filter 150 us gave the same margins as 250 us from the source at tt.
+* filter 150 us gave the same margins as 250 us from the source at tt. In the
+* 10 kHz range 250 ns and 200 ns steps stopped at the first point at tt once
+* the buffer's output capacitors were 0.2 pF, and 300 ns ran at every corner.
 let fixture_vec = fixture_range_param
 set fixture_range = $&fixture_vec
 if $fixture_range = 1
-  set op_step = 250n
+  set op_step = 300n
   set op_stop = 300u
 else
   set op_step = 50n

@@ -481,6 +481,10 @@ Fix: the benches' source now feeds vdd through a supply filter in benches/ladder
 
 None of this removes the cause: a change anywhere in the circuit or the benches can move a first time point onto a failing one again, and the whole run of the configuration is where that shows.
 
+## The single integrators' operating point in the 10 kHz range after the buffer change
+
+gmc_buf is shared, and the fixture of the fifth order's single-integrator loop benches loads node 5 with it. Once its output capacitors were 0.2 pF, the cmfb10 bench stopped at tt in the first `.ci/run` with every block drawn (commit 440d6f3): the operating-point transient from rest in 250 ns steps ended with a time step too small and NaN on every node, as the entry on the operating point from rest in the 10 kHz range foresaw for any change of circuit. In single runs at tt 200 ns steps stopped the same way, and the supply filter of the 50 kHz range ran for several minutes without finishing, while 300 ns steps for the same 300 µs gave 60.33°, 63.37° and 56.57° for cmfb10 and 76.58°, 77.45° and 76.06° for cellloop in the 10 kHz range at tt, ss_cold and ff_hot, the figures of the run before the change (`signoff sim signoff/apu_gmc_ladder5.toml BENCH --corner CORNER --at low_range=1`). The fixture now takes 300 ns steps in the 10 kHz range.
+
 ## CI time of the fifth order
 
 One ac bench of the fifth order, timed alone in each range before its configuration was written, took 85 s in the 50 kHz range and 90 s in the 10 kHz range at tt with 100 ns operating-point steps (`signoff sim`, two at once, entry above). The first cut's decks, one for each of ac, noise, tone and start-up, searched the trim code once each, so the response, noise and supply share one bench now, and the start-up and the tone another.
