@@ -40,34 +40,35 @@ The rows hold for an ADC with 2 pF a side that samples at up to 400 kS/s, tracks
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` of commit 76c285c in a fresh clone. gmc_int2 is simulated from its extraction (capacitance only) and every other block from its schematic. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 7 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
+Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` of commit 36b69ed in a fresh clone. gmc_int1, gmc_int2, gmc_int3 and gmc_buf are simulated from their extractions (capacitance only) in every row, and every other block (the two input cells, gmc_bias, gmc_trim) from its schematic, except gm_loop_phase_margin and buffer_phase_margin, which probe a schematic gmc_gm and a schematic gmc_buf, and gm_ratio, a block bench of the schematic gmc_gm. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 6 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| cutoff (kHz) | 45 to 55 | 50.07 | 52.09 | 48.41 | met |
-| stopband, attenuation at 150 kHz (dB) | ≥ 24 | 28.39 | 27.25 | 29.39 | met |
-| passband_gain at 1 kHz (dB) | ±0.5 | −0.018 | −0.017 | −0.019 | met |
-| thd, 400 mV peak at 5 kHz (dB) | ≤ −46 | −91.6 | −94.0 | −88.7 | met |
-| thd_mismatch, worst of 10 samples at tt (dB) | ≤ −46 | −63.8 |  |  | met |
-| noise, 100 Hz to 50 kHz, .noise estimate (µVrms) | ≤ 150 | 128.3 | 127.6 | 124.1 | met |
-| supply_current (µA) | ≤ 80 | 72.2 |  |  | met |
+| cutoff (kHz) | 45 to 55 | 48.65 | 50.46 | 49.80 | met |
+| stopband, attenuation at 150 kHz (dB) | ≥ 24 | 29.71 | 28.73 | 29.18 | met |
+| passband_gain at 1 kHz (dB) | ±0.5 | −0.019 | −0.018 | −0.020 | met |
+| thd, 400 mV peak at 5 kHz (dB) | ≤ −46 | −93.22 | −95.21 | −91.78 | met |
+| thd_mismatch, worst of 10 samples at tt (dB) | ≤ −46 | −66.47 |  |  | met |
+| noise, 100 Hz to 50 kHz, .noise estimate (µVrms) | ≤ 150 | 128.6 | 127.9 | 124.2 | met |
+| supply_current (µA) | ≤ 80 | 72.21 |  |  | met |
 | function_typical, tone gain at tt (dB) | ±0.5 | −0.018 |  |  | met |
 | function, tone gain (dB) | ±0.5 | −0.018 | −0.018 | −0.019 | met |
-| cmfb_phase_margin, worst node (°) | ≥ 50 | 68.9 | 69.6 | 67.5 | met |
-| gm_loop_phase_margin, worse of rest and peak (°) | ≥ 50 | 63.0 | 63.4 | 63.0 | met |
-| buffer_phase_margin, worse of ADC capacitor on and off (°) | ≥ 50 | 65.0 | 64.8 | 65.3 | met |
-| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 32.4 | 28.6 | 31.8 | met |
-| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.003 | −0.004 | −0.001 | met |
-| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −90.4 | −92.8 | −87.4 | met |
-| buffer_current, gmc_buf alone (µA, project's own row) | ≤ 6 | 5.82 | 5.79 | 5.87 | met |
-| buffer_slew into the ADC switch and 2 pF (V/µs, project's own row) | ≥ 1 | 1.12 | 1.04 | 1.20 | met |
-| op_settle, settling from rest (µs, project's own row) | ≤ 100 | 66.9 | 60.3 | 73.0 | met |
-| offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | 8.89 |  |  | missed (listed) |
+| cmfb_phase_margin, worst node (°) | ≥ 50 | 61.22 | 61.74 | 59.72 | met |
+| gm_loop_phase_margin, worse of rest and peak (°) | ≥ 50 | 61.80 | 62.21 | 61.76 | met |
+| buffer_phase_margin, worse of ADC capacitor on and off (°) | ≥ 50 | 65.73 | 65.42 | 66.22 | met |
+| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 31.24 | 29.63 | 32.68 | met |
+| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.004 | −0.006 | −0.002 | met |
+| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −92.47 | −94.57 | −91.34 | met |
+| buffer_current, gmc_buf alone (µA, project's own row) | ≤ 6 | 5.825 | 5.785 | 5.869 | met |
+| buffer_slew into the ADC switch and 2 pF (V/µs, project's own row) | ≥ 1 | 1.090 | 1.021 | 1.166 | met |
+| op_settle, settling from rest (µs, project's own row) | ≤ 100 | 69.44 | 62.71 | 75.61 | met |
+| offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | 5.592 |  |  | missed (listed) |
 | gm_ratio, Gm·R/2 of one gmc_gm (project's own row) | 0.99 to 1.01 | 0.9989 | 0.9991 | 0.9987 | met |
-| model_cutoff, model against transistors (%) | ≤ 3 | 1.50 | 1.85 | 1.22 | met |
-| model_thd, 400 mV at 5 kHz, model (dB, stretch) | ≤ −55 | −104.0 | −108.5 | −99.1 | met |
+| psrr, differential output at 50 kHz from 1 V on vdd or vcm, the worse (dB, project's own row) | ≤ −60 | −75.08 | −74.34 | −75.64 | met |
+| model_cutoff, model against transistors (%) | ≤ 3 | 1.540 | 1.762 | 1.366 | met |
+| model_thd, 400 mV at 5 kHz, model (dB, stretch) | ≤ −55 | −103.8 | −108.2 | −99.39 | met |
 
-`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio (Gm·R/2 of 1.1415 at tt on the patch, against 0.9989, design notes). The drawn gmc_int2 is signed off on its own by `signoff run signoff/gmc_int2.toml`, which ended SIGNOFF PASS in the same run: zero DRC errors, an LVS match, a common-mode phase margin of the extracted integrator alone of 73.2° at tt, 75.5° at ss_cold and 70.3° at ff_hot (int_cmfb), and its planted layout fault caught by LVS. The whole `.ci/run` took 1067 s on 8 cores, with 898 s for the spec check and 97 s for the faults check.
+`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults with every block drawn: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio. Each drawn block is signed off on its own by its configuration (section Drawn blocks), and all four ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match, their balance rows and their own row met, and gmc_int2's planted layout fault caught by LVS. The whole `.ci/run` took 2013.2 s (33.6 minutes) and 207.1 core-minutes on 8 cores, over the 30 minutes and 200 core-minutes that CI is held to (signoff/pending, design notes).
 
 The model bench (bench model) takes the model's parameters from block benches at each corner and compares its cutoff with the transistors'. The datasheet (doc/datasheet.md) gives every figure with its run, the ADC conditions, the overload margin of each corner, the trim procedure with the cutoff of every code, and the main curves.
 
@@ -146,7 +147,7 @@ Tone and start-up in the 10 kHz range run in `make ladder5-full`, which has not 
 
 ## Release state
 
-Both third-order configurations ended SIGNOFF PASS in the `.ci/run` of commit 76c285c, with gmc_int2 drawn and extracted and all three planted faults caught, and again in the `.ci/run` of commit 4ab61a6, where signoff/apu_gmc_ladder5.toml ended SIGNOFF PASS as well, on the schematics of the fifth order. signoff/pending holds one stretch row that the filter misses, offset_sigma (8.89 mV sigma against 3 mV, design review DR9), which gates nothing, and the fifth order's parts not built or run yet, among them its share of the CI time. `signoff run --release` has not been run.
+All six configurations (the third order, the fifth order on its schematics, and the four drawn blocks) ended SIGNOFF PASS in the `.ci/run` of commit 36b69ed, with every block of the signal path drawn and extracted and all four planted faults caught. signoff/pending holds one stretch row that the filter misses, offset_sigma (5.59 mV sigma against 3 mV, design review DR9), which gates nothing, the CI time, which is over its 30 minutes and 200 core-minutes, the drawn blocks' area against the aim of three times their devices, and the fifth order's parts not built or run yet. `signoff run --release` has not been run.
 
 ## Running it
 

@@ -384,6 +384,12 @@ Packing alone (turned devices, shared channels, closer rows) brought gmc_int2 to
 
 With gmc_buf drawn, its output carries some 106 fF of wiring (54 fF to vss), and bufslew fell from 1.119 to 1.050 V/µs at tt and to 0.984 V/µs at ss_cold against 1 V/µs (`signoff sim signoff/gmc_buf.toml bufslew --corner CORNER`, commit 5b1ac57). The rising edge is the tail current of 2.75 µA into the output capacitor, the ADC's 2 pF and the wiring. The buffer's current has no room for more tail (5.87 µA at ff_hot against 6 µA). The output capacitor xcc is now 0.2 pF instead of 0.3 pF, because the drawn wiring does part of its work of holding the crossover below the mirror pole with the ADC capacitor off. That gave 1.090, 1.022 and 1.166 V/µs at tt, ss_cold and ff_hot on the extraction, and bufloop, which judges the schematic buffer, 65.73°, 65.42° and 66.22° against 64.59°, 64.37° and 64.84° before.
 
+## CI time with every block drawn
+
+The first `.ci/run` with every block of the signal path drawn, of commit 440d6f3, ran the six configurations at once and took 2249.6 s of wall time and 269.0 core-minutes (16060.9 s user and 76.4 s sys, /usr/bin/time around `.ci/run`, fresh clone, empty HOME, 8 cores). The two large configurations then kept some 16 simulations on 8 cores, each run took about twice its time alone, and the user time grew with it, so `make signoff` runs the configurations one after another again. The `.ci/run` of commit 36b69ed, the same circuits with 300 ns steps in the fifth order's 10 kHz single-integrator fixture, took 2013.2 s (33.6 minutes) and 207.1 core-minutes (12372.5 s user and 55.6 s sys). Every configuration ended SIGNOFF PASS: the third order's spec check took 968 s and its faults check 120 s, the fifth order's 605 s and 197 s, and each drawn block's configuration under a minute. Both figures are over the 30 minutes and 200 core-minutes of CI, against 1844.7 s and 188.2 core-minutes before the blocks were drawn.
+
+The extractions are the cause. The whole filter's netlist at tt held 433 MOS and rppd devices and 614 capacitors with only gmc_int2 drawn, and holds 545 devices and 2,273 capacitors now (the ac bench's cells.spice of each run), because the drawn blocks carry their dummies and draw a device of m units as m devices, and their wiring adds some 2,150 capacitors. The psrr bench adds three whole-filter runs with their trim searches. The gmloop and bufloop benches on single cells save about 15 core-minutes against their whole-ladder runs. What would cut most has not been tried: row-end dummies only where a short device needs them (they are 26 of the 132 devices of each integrator), and one device for the units that need no common centroid. The row ci_time stays in signoff/pending with these figures.
+
 ## Fifth order
 
 The entries below belong to gmc_ladder5, the fifth-order ladder with its 10 kHz range. Figures name the bench, corner and range that made them (schematic netlists, `signoff sim signoff/apu_gmc_ladder5.toml BENCH --corner CORNER --at low_range=RANGE`, where low_range 1 is the 10 kHz range).
