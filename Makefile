@@ -118,11 +118,41 @@ test: setup
 	$(PYTHON) -m pytest -v tests
 
 # signoff run on every configuration, then the pending list
+# The two whole filters each need about as many core-minutes. On four cores or
+# more they run at once, each held to one half of the cores (signoff sizes its
+# pool of runs to the cores it may use), so that neither leaves cores idle
+# while its last long runs finish; on fewer cores they run one after the
+# other. The drawn blocks' configurations are short and run at once after
+# them. Each configuration writes its own log, printed in turn.
+BLOCK_CONFIGS := $(filter-out $(MAIN) $(MAIN5),$(CONFIGS))
+# each configuration's wall and CPU time go to build/signoff-logs/NAME.time
+SIGNOFF_RUN = /usr/bin/time -f '%e s wall, %U s user, %S s sys' -o build/signoff-logs/$(1).time env PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run
 signoff: setup layout
-	@passed=0; failed=0; \
-	for config in $(CONFIGS); do \
+	@rm -rf build/signoff-logs; mkdir -p build/signoff-logs; \
+	halves=$$(python3 -c 'import os; c = sorted(os.sched_getaffinity(0)); h = len(c)//2; print(",".join(map(str, c[:h])), ",".join(map(str, c[h:]))) if len(c) >= 4 else print("")'); \
+	if [ -n "$$halves" ]; then \
+		set -- $$halves; \
+		echo "signoff: $(MAIN) on cores $$1 and $(MAIN5) on cores $$2, at once"; \
+		( taskset -c $$1 $(call SIGNOFF_RUN,main) $(MAIN) > build/signoff-logs/main.log 2>&1; echo $$? > build/signoff-logs/main.rc ) & \
+		( taskset -c $$2 $(call SIGNOFF_RUN,main5) $(MAIN5) > build/signoff-logs/main5.log 2>&1; echo $$? > build/signoff-logs/main5.rc ) & \
+		wait; \
+	else \
+		echo "signoff: $(MAIN) and $(MAIN5) one after the other"; \
+		$(call SIGNOFF_RUN,main) $(MAIN) > build/signoff-logs/main.log 2>&1; echo $$? > build/signoff-logs/main.rc; \
+		$(call SIGNOFF_RUN,main5) $(MAIN5) > build/signoff-logs/main5.log 2>&1; echo $$? > build/signoff-logs/main5.rc; \
+	fi; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( $(call SIGNOFF_RUN,$$name) $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; \
+	wait; \
+	passed=0; failed=0; \
+	for entry in $(MAIN):main $(MAIN5):main5 $(foreach c,$(BLOCK_CONFIGS),$(c):$(basename $(notdir $(c)))); do \
+		config=$${entry%%:*}; name=$${entry##*:}; \
 		echo "signoff run $$config"; \
-		if PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+		cat build/signoff-logs/$$name.log; \
+		echo "time of signoff run $$config: $$(cat build/signoff-logs/$$name.time 2>/dev/null)"; \
+		if [ "$$(cat build/signoff-logs/$$name.rc 2>/dev/null)" = 0 ]; then passed=$$((passed+1)); else echo "error: signoff run $$config did not pass"; failed=$$((failed+1)); fi; \
 	done; \
 	echo "pending items (signoff/pending):"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	echo "signoff: $$passed passed, $$failed failed"; \

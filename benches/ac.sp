@@ -1,5 +1,5 @@
 * ac response of the whole filter
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5
 vinn inns 0 dc 1.2 ac -0.5
 rinp inps inp 10k

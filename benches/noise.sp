@@ -1,5 +1,5 @@
 * output noise of the whole filter, 100 Hz to 50 kHz
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 1
 vinn inns 0 dc 1.2 ac 0
 rinp inps inp 10k

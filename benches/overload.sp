@@ -7,7 +7,7 @@
 *   high     inp and inn at 2.4 V
 *   up       inp at 2.4 V, inn at 0 V
 *   down     inp at 0 V, inn at 2.4 V
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps tonep dc 1.2 ac 0.5
 vinn inns tonen dc 1.2 ac -0.5
 

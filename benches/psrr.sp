@@ -1,5 +1,5 @@
 * supply, vcm and input common-mode rejection of the whole filter
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5
 vinn inns 0 dc 1.2 ac -0.5
 rinp inps inp 10k
@@ -26,7 +26,8 @@ setplot previous
 * starts at a sentinel that the check after it catches.
 .control
 setplot $psrr_vdd_plot
-let out_db = db(v(outp) - v(outn))
+* per volt on vdd itself, which the supply filter sets apart from the source
+let out_db = db((v(outp) - v(outn))/v(vdd))
 let psrr_vdd_1k_db = 1e9
 let psrr_vdd_50k_db = 1e9
 let psrr_vdd_1m_db = 1e9

@@ -1,7 +1,8 @@
 * start-up from a 10 us supply ramp
-* the supply holds at vdd while the trim code is searched, then ramps
+* the source holds at vdd while the trim code is searched, then ramps; the
+* circuit sees the ramp through the benches' supply filter
 .param hold=1
-vsup vdd 0 pwl(0 {hold*vdd} 10u {vdd})
+vsup vsupply 0 pwl(0 {hold*vdd} 10u {vdd})
 vinp inps 0 dc 1.2 ac 0.5
 vinn inns 0 dc 1.2 ac -0.5
 rinp inps inp 10k
@@ -12,7 +13,7 @@ rinn inns inn 10k
 .control
 alterparam hold=0
 reset
-optran 0 0 0 50n 150u 0
+optran 0 0 0 $trim_op_step $trim_op_time 0
 option temp=$trim_temp
 tran 0.1u 300u
 let cm_error = abs((v(outp) + v(outn))/2 - v(vcm))

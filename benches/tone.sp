@@ -1,5 +1,5 @@
 * full-scale 5 kHz tone through the whole filter
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5 sin(1.2 0.2 5k)
 vinn inns 0 dc 1.2 ac -0.5 sin(1.2 -0.2 5k)
 rinp inps inp 10k

@@ -1,5 +1,5 @@
 * cutoff of every trim code
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5
 vinn inns 0 dc 1.2 ac -0.5
 rinp inps inp 10k
@@ -20,7 +20,7 @@ repeat 8
   alterparam trim_b1=$bit1
   alterparam trim_b0=$bit0
   reset
-  optran 0 0 0 50n 150u 0
+  optran 0 0 0 $trim_op_step $trim_op_time 0
 
 * measure the cutoff
   destroy all

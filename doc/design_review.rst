@@ -75,7 +75,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
    * - RV2
      - The operating-point transient from rest stopped at its first step with NaN on every node at a legal point outside the three corners.
      - serious
-     - The cause is a cliff in the rppd model: far iterates pinch a segment's body off and leave the chain's inner nodes with no conductance (rppd bench). The transient from rest is kept, with a 1 pS shunt on every node and the cascoded tails. Its steps are held to 50 ns, because 100 ns steps stopped in one mismatch sample, and it runs 150 µs, about twice the slowest settling from rest (74.6 µs over the 16 crossing points).
+     - The cause is a cliff in the rppd model: far iterates pinch a segment's body off and leave the chain's inner nodes with no conductance (rppd bench). The transient from rest is kept, with a 1 pS shunt on every node and the cascoded tails. It runs 150 µs, about twice the slowest settling from rest (74.6 µs over the 16 crossing points with 50 ns steps). The benches bring vdd up through a supply filter over a few microseconds, and the steps are held to 250 ns; with vdd stepped at the first point, 100 and 500 ns steps each stopped in one mismatch sample, and through the filter 500 ns still stopped one fault run (design notes, operating points in 250 ns steps).
      - ac bench at all 16 crossing points (design notes); the common-mode check in every whole-filter bench; opsettle (row op_settle, at most 100 µs, and at the 16 crossing points in the design notes).
    * - RV3
      - The termination cells of nodes 1 and 3 fed their own common mode back positively through the tails' output conductance, which put a right-half-plane pole in those CMFB loops.

@@ -1,6 +1,6 @@
 * tone sources and ADC clocks for the switched-load benches
 * The deck sets tone_freq. The input is 400 mV peak differential around vcm.
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc 1.2 ac 0.5 sin(1.2 0.2 {tone_freq})
 vinn inns 0 dc 1.2 ac -0.5 sin(1.2 -0.2 {tone_freq})
 rinp inps inp 10k

@@ -20,15 +20,24 @@ rt0 t0s trim0 10k
 
 xdut inp inn outp outn vcm iref trim2 trim1 trim0 vdd 0 gmc_ladder
 
+.include benches/include/supply_filter.sp
+
 * find every operating point by a 150 us transient from rest, in steps of at
-* most 50 ns (about twice the 73.0 us that the slowest node common mode, the
-* output or the supply current took to settle from rest, at ff_hot in the
-* opsettle row; 100 ns steps stopped with a time step too small in one
-* mismatch sample)
+* most 250 ns; 150 us is about twice the slowest settling from rest of a node
+* common mode, the output or the circuit's supply current (the op_settle
+* row, whose bench runs the same transient). The steps were 50 ns while vdd stepped at the first time point,
+* because 100 and 500 ns steps then stopped with a time step too small in one
+* mismatch sample each. Through the supply filter every bench and corner ran
+* at 250 ns, but 500 ns still stopped the one-input-cell fault at ss_cold,
+* which ran at 200, 250, 300 and 400 ns and 1 us, so a step that runs is not
+* a proof that the next circuit will. Above 250 ns a run is not much faster.
 * Newton and gmin stepping throw the kit's MOS and rppd devices to kilovolt
 * iterates, where the rppd chains pinch off and float, and a transient after
 * failed stepping starts from that state. Every reset drops this setting, so
-* each reset in the benches repeats it.
+* each reset in the benches repeats it with the same two variables, which the
+* trim search reads too.
 .control
-optran 0 0 0 50n 150u 0
+set trim_op_step = 250n
+set trim_op_time = 150u
+optran 0 0 0 $trim_op_step $trim_op_time 0
 .endc

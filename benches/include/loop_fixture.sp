@@ -1,6 +1,6 @@
 * whole filter held for loop probes
 .param ac_in=1 vin_dc=0
-vsup vdd 0 {vdd}
+vsup vsupply 0 {vdd}
 vinp inps 0 dc {1.2 + vin_dc/2} ac {0.5*ac_in}
 vinn inns 0 dc {1.2 - vin_dc/2} ac {-0.5*ac_in}
 rinp inps inp 10k

@@ -5,11 +5,15 @@
 .control
 set trim_temp = $temp
 
-* operating-point transient of the search: 50 ns steps for 150 us unless the
-* deck set trim_op_step and trim_op_time before it included the search
+* operating-point transient of the search: the steps and length that the
+* ladder's fixture set before the search was included
 if $?trim_op_step = 0
-  set trim_op_step = 50n
-  set trim_op_time = 150u
+  echo "error: no trim_op_step was set before the trim search"
+  quit 1
+end
+if $?trim_op_time = 0
+  echo "error: no trim_op_time was set before the trim search"
+  quit 1
 end
 let trim_vec = trim_vdd_param
 set trim_vdd = $&trim_vec

@@ -45,5 +45,5 @@ xloadp outp 0 cap_cmim w=36.5u l=36.5u
 xloadn outn 0 cap_cmim w=36.5u l=36.5u
 
 .control
-optran 0 0 0 100n 250u 0
+optran 0 0 0 250n 250u 0
 .endc

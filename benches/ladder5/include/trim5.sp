@@ -6,7 +6,7 @@
 let range_vec = bench_range_param
 set bench_range = $&range_vec
 alterparam low_range=0
-set trim_op_step = 100n
+set trim_op_step = 250n
 set trim_op_time = 150u
 .endc
 .include benches/include/trim_search.sp
@@ -18,7 +18,7 @@ set trim_op_time = 150u
 .control
 alterparam low_range=$bench_range
 reset
-set op_step = 100n
+set op_step = 250n
 set op_time = 250u
 if $bench_range = 1
   set op_time = 200u
