@@ -40,7 +40,7 @@ The rows hold for an ADC with 2 pF a side that samples at up to 400 kS/s, tracks
 
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` of commit 36b69ed in a fresh clone. gmc_int1, gmc_int2, gmc_int3 and gmc_buf are simulated from their extractions (capacitance only) in every row, and every other block (the two input cells, gmc_bias, gmc_trim) from its schematic, except gm_loop_phase_margin and buffer_phase_margin, which probe a schematic gmc_gm and a schematic gmc_buf, and gm_ratio, a block bench of the schematic gmc_gm. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 6 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
+Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder.toml`, made by `.ci/run` of commit e5c351c in a fresh clone. gmc_int1, gmc_int2, gmc_int3 and gmc_buf are simulated from their extractions (capacitance only) in every row, and every other block (the two input cells, gmc_bias, gmc_trim) from its schematic, except gm_loop_phase_margin and buffer_phase_margin, which probe a schematic gmc_gm and a schematic gmc_buf, and gm_ratio, a block bench of the schematic gmc_gm. Each bench found its trim code at 27 °C and 3.3 V: 3 at tt, 0 at ss_cold (ss, 3.0 V, −40 °C, slow passives) and 6 at ff_hot (ff, 3.6 V, 85 °C, fast passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -56,19 +56,19 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | cmfb_phase_margin, worst node (°) | ≥ 50 | 61.22 | 61.74 | 59.72 | met |
 | gm_loop_phase_margin, worse of rest and peak (°) | ≥ 50 | 61.80 | 62.21 | 61.76 | met |
 | buffer_phase_margin, worse of ADC capacitor on and off (°) | ≥ 50 | 65.73 | 65.42 | 66.22 | met |
-| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 31.24 | 29.63 | 32.68 | met |
-| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.004 | −0.006 | −0.002 | met |
-| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −92.47 | −94.57 | −91.34 | met |
+| startup, settling after a 10 µs ramp (µs) | ≤ 100 | 34.37 | 32.69 | 35.70 | met |
+| adc_gain, held samples at 1 kHz (dB, project's own row) | ±0.5 | −0.004 | −0.005 | −0.002 | met |
+| adc_thd, held samples at 5 kHz (dB, project's own row) | ≤ −46 | −92.14 | −96.62 | −91.11 | met |
 | buffer_current, gmc_buf alone (µA, project's own row) | ≤ 6 | 5.825 | 5.785 | 5.869 | met |
 | buffer_slew into the ADC switch and 2 pF (V/µs, project's own row) | ≥ 1 | 1.090 | 1.021 | 1.166 | met |
-| op_settle, settling from rest (µs, project's own row) | ≤ 100 | 69.44 | 62.71 | 75.61 | met |
+| op_settle, settling from rest (µs, project's own row) | ≤ 100 | 70.65 | 64.92 | 76.22 | met |
 | offset_sigma, 20 samples at tt (mV, stretch) | ≤ 3 | 5.592 |  |  | missed (listed) |
 | gm_ratio, Gm·R/2 of one gmc_gm (project's own row) | 0.99 to 1.01 | 0.9989 | 0.9991 | 0.9987 | met |
 | psrr, differential output at 50 kHz from 1 V on vdd or vcm, the worse (dB, project's own row) | ≤ −60 | −75.08 | −74.34 | −75.64 | met |
 | model_cutoff, model against transistors (%) | ≤ 3 | 1.540 | 1.762 | 1.366 | met |
 | model_thd, 400 mV at 5 kHz, model (dB, stretch) | ≤ −55 | −103.8 | −108.2 | −99.39 | met |
 
-`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults with every block drawn: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio. Each drawn block is signed off on its own by its configuration (section Drawn blocks), and all four ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match, their balance rows and their own row met, and gmc_int2's planted layout fault caught by LVS. The whole `.ci/run` took 2013.2 s (33.6 minutes) and 207.1 core-minutes on 8 cores, over the 30 minutes and 200 core-minutes that CI is held to (signoff/pending, design notes).
+`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults with every block drawn: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio. Each drawn block is signed off on its own by its configuration (section Drawn blocks), and all four ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match, their balance rows and their own row met, and gmc_int2's planted layout fault caught by LVS. The whole `.ci/run` took 1609.0 s (26.8 minutes) and 178.9 core-minutes on 8 cores, within the 30 minutes and 200 core-minutes that CI is held to (design notes).
 
 The model bench (bench model) takes the model's parameters from block benches at each corner and compares its cutoff with the transistors'. The datasheet (doc/datasheet.md) gives every figure with its run, the ADC conditions, the overload margin of each corner, the trim procedure with the cutoff of every code, and the main curves.
 
@@ -141,25 +141,27 @@ The figures below come from the whole run `signoff run signoff/apu_gmc_ladder5.t
 | range change into the 10 kHz range, settling (µs) | ≤ 500 | 107.9 |  |  | met |
 | range change into the 50 kHz range, settling (µs) | ≤ 500 | 91.8 |  |  | met |
 
-At the range change the four bias lines moved by at most 18.8 mV into the 10 kHz range and 15.2 mV into the 50 kHz range (design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails with 16.73, 16.00 and 16.21 kHz at tt, ss_cold and ff_hot. The whole `.ci/run` took 30.3 minutes and 180.8 core-minutes on 8 cores, of which the fifth order's runs took about 89 counted minutes against the 80 that the plan allows it (signoff/pending, design notes).
+At the range change the four bias lines moved by at most 18.8 mV into the 10 kHz range and 15.2 mV into the 50 kHz range (design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails with 16.73, 16.00 and 16.21 kHz at tt, ss_cold and ff_hot. In the `.ci/run` of commit e5c351c the fifth order's runs took 81.8 core-minutes against the 80 that the plan allows it (signoff/pending, design notes).
 
 Tone and start-up in the 10 kHz range run in `make ladder5-full`, which has not been run whole. One run at tt on commit 4ab61a6 (`signoff sim crossings/ladder5_full.toml transient10 --corner tt --at low_range=1 --samples 0`) gave a THD of −82.2 dB for the 400 mV peak 1 kHz tone, a tone gain of −0.012 dB and a start-up of 65.8 µs, against −46 dB, ±0.5 dB and 500 µs. At ss_cold the change into the 10 kHz range stops its transient with a time step too small at the toggle, so range_change_corners is not met there (signoff/pending). Ten mismatch samples of the 5 kHz THD at tt gave −67.6 dB at worst (`signoff sim crossings/ladder5_full.toml transient --corner tt --at low_range=0`, on the circuit before the second CMFB of node 1 and the balanced output sources).
 
 ## Release state
 
-All six configurations (the third order, the fifth order on its schematics, and the four drawn blocks) ended SIGNOFF PASS in the `.ci/run` of commit 36b69ed, with every block of the signal path drawn and extracted and all four planted faults caught. signoff/pending holds one stretch row that the filter misses, offset_sigma (5.59 mV sigma against 3 mV, design review DR9), which gates nothing, the CI time, which is over its 30 minutes and 200 core-minutes, the drawn blocks' area against the aim of three times their devices, and the fifth order's parts not built or run yet. `signoff run --release` has not been run.
+All six configurations (the third order, the fifth order on its schematics, and the four drawn blocks) ended SIGNOFF PASS in the `.ci/run` of commit e5c351c, with every block of the signal path drawn and extracted and all four planted faults caught, and that run took 26.8 minutes and 178.9 core-minutes on 8 cores. signoff/pending holds one stretch row that the filter misses, offset_sigma (5.59 mV sigma against 3 mV, design review DR9), which gates nothing, the drawn blocks' area against the aim of three times their devices, and the fifth order's parts not built or run yet. `signoff run --release` has not been run.
 
 ## Running it
 
 You need ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout's Python module in `$PYTHON_EXE`, Python 3 and the `signoff` command, the project's sign-off tool. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
 
-On a fresh machine, this sets up the Python environment, draws gmc_int2 and runs the main job (the ac and tone benches at tt):
+On a fresh machine, this sets up the Python environment, draws the four drawn blocks and runs the main job (the ac and tone benches at tt):
 
     make main
 
 This runs the tests, pytest for the project's own scripts, then `signoff run` on every configuration in signoff/ after drawing the layout:
 
     make check
+
+On four cores or more the two whole filters run at once, each held to half of the cores, and the four drawn blocks' configurations then run at once; each configuration's log is printed in turn with its wall and CPU time.
 
 The fifth order's main job, its ac bench (response, noise and supply) in both ranges and its start-up and tone in both ranges at tt, is
 

@@ -390,6 +390,46 @@ The first `.ci/run` with every block of the signal path drawn, of commit 440d6f3
 
 The extractions are the cause. The whole filter's netlist at tt held 433 MOS and rppd devices and 614 capacitors with only gmc_int2 drawn, and holds 545 devices and 2,273 capacitors now (the ac bench's cells.spice of each run), because the drawn blocks carry their dummies and draw a device of m units as m devices, and their wiring adds some 2,150 capacitors. The psrr bench adds three whole-filter runs with their trim searches. The gmloop and bufloop benches on single cells save about 15 core-minutes against their whole-ladder runs. What would cut most has not been tried: row-end dummies only where a short device needs them (they are 26 of the 132 devices of each integrator), and one device for the units that need no common centroid. The row ci_time stays in signoff/pending with these figures.
 
+## Operating points in 250 ns steps, and the CI time
+
+The run folders of the `.ci/run` of commit 36b69ed showed where its time went. Every whole-filter bench that finds its trim code runs three operating-point transients of 150 µs (two codes of the search and the final code), and in 50 ns steps they took most of each run. The ac deck of that run at tt, rerun alone on the idle machine, took 77.2 s with 50 ns steps, 37.0 s with 200 ns, 23.7 s with 500 ns and 21.7 s with 1 µs, with the same cutoff (48.65302 kHz), stopband and passband gain to six digits (scratch runs of the run's own deck, not kept). The cmfb (124 to 142 s a corner) and model benches of the third order take their operating points the same way.
+
+Larger steps are what the entry on the operating point from rest warned against. With vdd stepped at the first time point, 500 ns steps stopped mismatch sample 4 of the offset bench with a time step too small at node inp, while the other 19 samples and the ac, tone, noise and psrr decks at ss_cold and ff_hot ran (scratch reruns of that run's decks). The benches of the third order now bring vdd up through a supply filter (benches/include/supply_filter.sp: 20 Ω in parallel with 200 µH from the source, 100 nF to ground; poles at 2.8 and 7.2 µs, no overshoot, and the inductor a short at every operating point), as the fifth order's benches do with their own filter. With the filter and 500 ns steps, `signoff run signoff/apu_gmc_ladder.toml` met every row (spec check 689 s; 4718.9 s user for the whole run), but the one-input-cell fault's ac run at ss_cold stopped at its final operating point, again at node inp, so its faults check failed. That deck ran through at 100, 200, 250, 300 and 400 ns and 1 µs and stopped again at 500 ns; a plain transient from rest of the same point and an operating point of it alone at 500 ns both ran, so whether a step size stops depends on the deck's history, and a step that runs is no proof for the next circuit. The time hardly falls above 250 ns (44.5 s for that deck at 250 ns, 45.0 s at 400 ns and 44.8 s at 1 µs, against 65.8 s at 100 ns), so the third order now takes 250 ns steps. The KLU solver took adcthd at tt from 335.0 to 287.8 s but moved its THD from −92.91 to −92.18 dB, and is not used: in a 30 µs cut of that deck, 38.8 s of its 50.3 s of analysis was device evaluation and 9.4 s factoring and solving (ngspice's rusage).
+
+Three benches changed with the filter:
+
+- opsettle runs the same transient through the same filter in the same steps, and reads the circuit's own supply current through a 0 V source after the filter. Read at the source, the filter's own currents kept the supply current moving by more than 0.1 µA until 90.1 µs at tt (a whole run of the configuration in 250 ns steps, before the bench read the circuit's current); at the circuit it settles at 61.5 µs, and op_settle at tt is 70.65 µs (node 1's common mode) against 69.44 µs from the stepped supply (`signoff sim signoff/apu_gmc_ladder.toml opsettle --corner tt`).
+- psrr divides the output by the ac voltage on vdd itself, since the filter stands between the source and vdd. Its figures stayed −75.08, −74.34 and −75.64 dB at tt, ss_cold and ff_hot (`.ci/run` below).
+- startup sees the source's 10 µs ramp through the filter, which delays it by some 3 µs: 34.37, 32.69 and 35.70 µs at tt, ss_cold and ff_hot in the `.ci/run` below, against 31.24, 29.63 and 32.68 µs in that of 36b69ed (limit 100 µs).
+
+The fifth order takes 250 ns steps in its trim search and its operating points as well (benches/ladder5/include/trim5.sp and ladder5.sp, through its own filter); its spec check took 591 s against 605 s and gave the same figures to five digits or more, because its time goes into its transients and its single-integrator fixture. That fixture still takes 50 ns steps in the 50 kHz range: with 250 ns, cmfb and cellloop stopped at every corner with a time step too small at node vdd (`signoff sim signoff/apu_gmc_ladder5.toml cmfb --corner CORNER --at low_range=0`).
+
+`make signoff` now runs the two whole filters at once, each held by taskset to one half of the cores (signoff sizes its pool of runs to the cores that it may use), so that neither leaves cores idle while its last long runs finish, and then the four drawn blocks' configurations at once (62 s against about 125 s one after another); with fewer than four cores the whole filters run one after the other. Each configuration prints its own wall and CPU time.
+
+The 16 crossing points have not been rerun with the filter and 250 ns steps.
+
+The `.ci/run` of commit e5c351c (fresh clone, copy of shared/, empty HOME, 8 cores, /usr/bin/time around `.ci/run`) took 1609.0 s (26.8 minutes) of wall time and 178.9 core-minutes (10675.1 s user and 61.3 s sys), within the 30 minutes and 200 core-minutes of CI, against 2013.2 s and 207.1 core-minutes for 36b69ed. All six configurations ended SIGNOFF PASS and all four planted faults were caught. The third order took 1520.6 s on its four cores (spec check 1414 s, faults 106 s) and 5389.8 s user, the fifth order 1329.7 s and 4879.8 s user, and the four drawn blocks' configurations at once under 53 s each. Every row of the third order kept its figure of the run of 36b69ed to the printed digits except startup (above), op_settle (70.65, 64.92 and 76.22 µs at tt, ss_cold and ff_hot, against 69.44, 62.71 and 75.61 µs), adc_gain (−0.0044, −0.0048 and −0.0018 dB) and adc_thd (−92.14, −96.62 and −91.11 dB, against −92.47, −94.57 and −91.34 dB).
+
+Core-minutes a bench in that run, from its run folders' times (one thread a run):
+
+| Third order | core-min | Fifth order | core-min |
+|---|---|---|---|
+| adcthd (3 runs) | 20.1 | cellloop (6) | 16.2 |
+| tone (13) | 14.7 | transient (3) | 15.3 |
+| adcgain (3) | 14.0 | ac (6) | 15.3 |
+| cmfb (3) | 8.4 | cmfb (3) | 13.3 |
+| model (3) | 7.9 | rangechange (2) | 8.3 |
+| offset (20) | 5.0 | stuck_centre_switch fault (3) | 7.5 |
+| startup (3) | 4.9 | cmfb10 (3) | 5.8 |
+| psrr (3) | 4.0 | | |
+| ac (3) | 3.4 | | |
+| noise (3) | 2.7 | | |
+| one_input_cell fault (3) | 2.5 | | |
+| supply, opsettle, gmloop, bufloop, bufslew, gm, bufcurrent and the shorted-segment fault | 2.5 | | |
+| sum | 90.1 | sum | 81.8 |
+
+The fifth order's 81.8 core-minutes are still over its 80 (signoff/pending). The same configuration took 4621.4 s user (77.0 core-minutes) in a `make signoff` of the same benches in the working tree a little earlier, so the two halves sharing the machine's cache cost some 5 %. Its single-integrator fixture in the 50 kHz range (cmfb and cellloop, 29.5 core-minutes) is what is left to cut, and its operating point failed at 250 ns.
+
 ## Fifth order
 
 The entries below belong to gmc_ladder5, the fifth-order ladder with its 10 kHz range. Figures name the bench, corner and range that made them (schematic netlists, `signoff sim signoff/apu_gmc_ladder5.toml BENCH --corner CORNER --at low_range=RANGE`, where low_range 1 is the 10 kHz range).
