@@ -106,7 +106,7 @@ The plan of the ladder was reviewed before any circuit was sized, and a second r
      - The overload margin was overstated. At full scale the feedback device of a cell fed by V1 cuts off 2.1 dB above full scale at tt and 1.3 dB at ff_hot.
      - moderate
      - The overload run adds 0.5 V peak near 50 kHz to 0.8 V peak at 45 kHz and the rail cases. The model bench gives the overload point at each corner from the cell's own DC sweep, and the datasheet gives the margin.
-     - ``make overload``: every node and the buffer's outputs back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the present circuit (design notes); ``make model-records`` for the overload point and THD up to it.
+     - ``make overload``: the common mode of every node and of the buffer outputs back within 20 mV of vcm at the three corners, slowest 9.2 µs, on the present circuit (design notes); ``make model-records`` for the overload point and THD up to it.
    * - L1
      - The first drawn gmc_int2 coupled its nets unevenly (v2p 91.0 fF and v2n 129.5 fF to vss, 22.6 fF from v1p to v3n, 23.6 fF from v3p to vdd), so 1 V on vdd gave −51.5 dB and on vcm −47.0 dB of differential output at 50 kHz, against −129.2 and −117.7 dB with the schematic. Balancing the ports alone was not enough. With every block drawn and only the ports balanced, the inner nets of each cell's halves gave −43.8 and −37.9 dB.
      - serious
@@ -177,3 +177,8 @@ The plan of the fifth-order ladder with its 10 kHz range was read against the th
      - serious
      - The loop crosses near 185 kHz in the 10 kHz range, where its phase dips before the amplifier's Miller capacitors raise it again. Node 1 has two gmc_cmfb in parallel, and every node has a second Miller pair from each side to cmc_amp in its integrator (1 pF a side on node 1, 0.5 pF on the others), which moves that rise of phase down by half. The worst node keeps 60.3° at tt, 63.4° at ss_cold and 56.6° at ff_hot in the 10 kHz range, and 67.0°, 68.1° and 65.7° in the 50 kHz range (``.ci/run`` of commit 4ab61a6).
      - cmfb and cmfb10 benches on single integrators in both ranges at the three corners.
+   * - F9
+     - At ss with slow passives, 85 °C and 3.6 V thermal noise of the 400 kΩ strings and cells takes the noise row over its limit in both ranges.
+     - serious
+     - None yet (design notes).
+     - signoff/pending, ladder5_crossings.

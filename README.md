@@ -72,7 +72,7 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 
 The model bench (bench model) takes the model's parameters from block benches at each corner and compares its cutoff with the transistors'. The datasheet (doc/datasheet.md) gives every figure with its run, the ADC conditions, the overload margin of each corner, the trim procedure with the cutoff of every code, and the main curves.
 
-The runs outside CI are recorded in doc/design_notes.md. `make crossings` ran ac, tone, cmfb, gmloop, bufloop and startup at all 16 crossing points, and ac at the +7 % passive point, on the present circuit, and every figure met its row (cutoff 48.41 to 52.09 kHz, at least 27.25 dB at 150 kHz, THD at worst −88.2 dB, margins at least 62.9°, start-up at most 34.1 µs). `make overload` brought every node and the buffer's outputs back within 20 mV of vcm at tt, ss_cold and ff_hot, slowest 9.2 µs.
+The runs outside CI are recorded in doc/design_notes.md. `make crossings` ran ac, tone, cmfb, gmloop, bufloop and startup at all 16 crossing points, and ac at the +7 % passive point, on the present circuit, and every figure met its row (cutoff 48.41 to 52.09 kHz, at least 27.25 dB at 150 kHz, THD at worst −88.2 dB, margins at least 62.9°, start-up at most 34.1 µs). `make overload` brought the common mode of every node and of the buffer outputs back within 20 mV of vcm at tt, ss_cold and ff_hot, slowest 9.2 µs.
 
 ## Drawn blocks
 
@@ -140,6 +140,8 @@ The figures below come from the whole run `signoff run signoff/apu_gmc_ladder5.t
 | cell loop phase margin, 10 kHz range (°) | ≥ 50 | 76.6 | 77.5 | 76.1 | met |
 | range change into the 10 kHz range, settling (µs) | ≤ 500 | 107.9 |  |  | met |
 | range change into the 50 kHz range, settling (µs) | ≤ 500 | 91.8 |  |  | met |
+
+At ss with slow passives, 85 °C and 3.6 V the noise row fails in both ranges; the other crossing points have not been run.
 
 At the range change the four bias lines moved by at most 18.8 mV into the 10 kHz range and 15.2 mV into the 50 kHz range (design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails with 16.73, 16.00 and 16.21 kHz at tt, ss_cold and ff_hot. In the `.ci/run` of commit e5c351c the fifth order's runs took 81.8 core-minutes against the 80 that the plan allows it (signoff/pending, design notes).
 

@@ -117,7 +117,7 @@ The cells fed by V1 carry the largest signal near the cutoff, where V1 peaks at 
 
 These come from the model, with its parameters from the block benches at each corner (`make model-records`). Below the overload point the model's THD rises by about 12 dB for every doubling of the input, as a cubic term gives. Note that the model holds only the cells' cubic term, so its THD is 12 dB to 14 dB better than the transistors' at full scale (Electrical characteristics), and the curves give the trend, not the level.
 
-Beyond that margin the filter distorts but recovers. The table gives the time after the overload is released until every node common mode (V1, V2, V3) and both buffer outputs are back within 20 mV of vcm. Each case is held for about 200 µs and released to vcm through the 10 kΩ source resistors. The figures come from `make overload` on gmc_int2 extracted, recorded in the design notes (section Overload recovery), with trim codes 3, 0 and 7.
+Beyond that margin the filter distorts but recovers. The table gives the time after the overload is released until every node common mode (V1, V2, V3) and the common mode of the buffer outputs are back within 20 mV of vcm. Each case is held for about 200 µs and released to vcm through the 10 kΩ source resistors. The figures come from `make overload` on gmc_int2 extracted, recorded in the design notes (section Overload recovery), with trim codes 3, 0 and 7.
 
 | Overload | Recovery at tt (µs) | Recovery at ss_cold (µs) | Recovery at ff_hot (µs) |
 |---|---|---|---|
@@ -128,7 +128,7 @@ Beyond that margin the filter distorts but recovers. The table gives the time af
 | inp at 2.4 V, inn at 0 V | 8.36 | 7.90 | 9.20 |
 | inp at 0 V, inn at 2.4 V | 8.31 | 7.54 | 9.16 |
 
-A recovery of 0 means that no watched common mode left the 20 mV window. You should allow 10 µs after any overload before you use the samples again.
+A recovery of 0 means that no watched common mode left the 20 mV window. The table counts common modes only. After a differential overload the differential output also settles as the filter's step response, which takes longer, so allow for that before you use the samples again.
 
 ## Trim
 

@@ -567,3 +567,6 @@ A second `.ci/run`, of commit 77bcf9b (the same circuits and benches, later docu
 
 The whole run is within its 40 minutes and 200 core-minutes, but the fifth order's 89.4 core-minutes are over the 80 that the plan allows it, so the row ladder5_ci_time stays in signoff/pending with that figure. Where the minutes go was not measured run by run. Each of the 14 whole-ladder runs (ac, transient, rangechange and the three faults runs) repeats the trim search at its corner, two or three operating points of 150 µs and their ac sweeps, and each loop bench finds one operating point per loop; sharing the trim code between the benches of a corner is the change that would cut most, and it has not been tried.
 
+## The noise row at ss with slow passives, 85 °C and 3.6 V
+
+At the crossing point ss_wcs_85_3v6 (ss process, rppd, cap_cmim and hbt at wcs, 85 °C, 3.6 V, the trim code found at 27 °C and 3.3 V in the 50 kHz range and held) the fifth order's noise row fails in both ranges. The third order at the same point stays within its row. Cause: the thermal noise of the 400 kΩ rppd strings and of the cells, which rises with slow rppd and with temperature. No fix is in the circuit yet. At a fixed cutoff, the noise of a Gm-C ladder falls as its capacitors grow, so a fix would lower R and raise the capacitors by the same factor. That costs area and the cell current that carries the signal through R, and the 50 kHz range's supply current is already near its row. This crossing point is not in any configuration of the project, and the fifth order's other crossing points have not been run (signoff/pending, ladder5_crossings).
