@@ -430,6 +430,10 @@ Core-minutes a bench in that run, from its run folders' times (one thread a run)
 
 The fifth order's 81.8 core-minutes are still over its 80 (signoff/pending). The same configuration took 4621.4 s user (77.0 core-minutes) in a `make signoff` of the same benches in the working tree a little earlier, so the two halves sharing the machine's cache cost some 5 %. Its single-integrator fixture in the 50 kHz range (cmfb and cellloop, 29.5 core-minutes) is what is left to cut, and its operating point failed at 250 ns.
 
+## The same benches over the CI time
+
+The `.ci/run` of commit 3ec98ca in a fresh clone with an empty HOME (all six configurations SIGNOFF PASS) took 2392.7 s (39.9 minutes) of wall time and 261.4 core-minutes (15606.9 s user and 75.8 s sys, /usr/bin/time around `.ci/run`), where the runs of e5c351c and 97a7b82 took 25.0 to 27.4 minutes and 165.0 to 179.7 core-minutes. No circuit or bench changed in between; only documents and the copy of the locked limits of gmc_int1 and gmc_int3. The third order took 7825.1 s user against 5389.8 s (1.45 times), the fifth order 7018.3 s against 4879.8 s (1.44 times), and the drawn blocks' configurations 50.3 to 98.3 s of wall time each, where each had taken under 53 s. The `.ci/run` of dee079e just before took 39.4 minutes and 260.6 core-minutes. No other process of this project ran during either run, and vmstat read about 1 % steal time since boot just after the first of them; the machine's cores are an Intel Xeon at 2.00 GHz, and the CPU of the earlier runs was not recorded. So the same work took about 1.45 times the CPU on this machine. No bench was cut for it; ci_time and ladder5_ci_time stay in signoff/pending with these figures.
+
 ## Fifth order
 
 The entries below belong to gmc_ladder5, the fifth-order ladder with its 10 kHz range. Figures name the bench, corner and range that made them (schematic netlists, `signoff sim signoff/apu_gmc_ladder5.toml BENCH --corner CORNER --at low_range=RANGE`, where low_range 1 is the 10 kHz range).
