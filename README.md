@@ -68,7 +68,7 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | model_cutoff, model against transistors (%) | ≤ 3 | 1.540 | 1.762 | 1.366 | met |
 | model_thd, 400 mV at 5 kHz, model (dB, stretch) | ≤ −55 | −103.8 | −108.2 | −99.39 | met |
 
-`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults with every block drawn: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio. Each drawn block is signed off on its own by its configuration (section Drawn blocks), and all four ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match, their balance rows and their own row met, and gmc_int2's planted layout fault caught by LVS. The whole `.ci/run` took 1609.0 s (26.8 minutes) and 178.9 core-minutes on 8 cores, within the 30 minutes and 200 core-minutes that CI is held to (design notes). The `.ci/run` of commit 3ec98ca, with the same circuits and benches, took 39.9 minutes and 261.4 core-minutes, over both (signoff/pending, ci_time).
+`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults with every block drawn: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio. Each drawn block is signed off on its own by its configuration (section Drawn blocks), and all four ended SIGNOFF PASS in the same run, with zero DRC errors, an LVS match, their balance rows and their own row met, and gmc_int2's planted layout fault caught by LVS. The whole `.ci/run` took 1609.0 s (26.8 minutes) and 178.9 core-minutes on 8 cores, within the 30 minutes and 200 core-minutes that CI is held to (design notes). The `.ci/run`s of commits 3ec98ca and 288326d, with the same circuits and benches, took 39.9 and 45.2 minutes and 261.4 and 297.2 core-minutes, over both (signoff/pending, ci_time).
 
 The model bench (bench model) takes the model's parameters from block benches at each corner and compares its cutoff with the transistors'. The datasheet (doc/datasheet.md) gives every figure with its run, the ADC conditions, the overload margin of each corner, the trim procedure with the cutoff of every code, and the main curves.
 
@@ -143,13 +143,13 @@ The figures below come from the whole run `signoff run signoff/apu_gmc_ladder5.t
 
 At ss with slow passives, 85 °C and 3.6 V the noise row fails in both ranges; the other crossing points have not been run.
 
-At the range change the four bias lines moved by at most 18.8 mV into the 10 kHz range and 15.2 mV into the 50 kHz range (design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails with 16.73, 16.00 and 16.21 kHz at tt, ss_cold and ff_hot. In the `.ci/run` of commit e5c351c the fifth order's runs took 81.8 core-minutes, and in that of commit 3ec98ca 117.4, against the 80 that the plan allows it (signoff/pending, design notes).
+At the range change the four bias lines moved by at most 18.8 mV into the 10 kHz range and 15.2 mV into the 50 kHz range (design review F4). Its faults check caught the planted fault: with the centre switch of one cell held on, the row cutoff_10k fails with 16.73, 16.00 and 16.21 kHz at tt, ss_cold and ff_hot. In the `.ci/run` of commit e5c351c the fifth order's runs took 81.8 core-minutes, and in those of commits 3ec98ca and 288326d 117.4 and 135.5, against the 80 that the plan allows it (signoff/pending, design notes).
 
 Tone and start-up in the 10 kHz range run in `make ladder5-full`, which has not been run whole. One run at tt on commit 4ab61a6 (`signoff sim crossings/ladder5_full.toml transient10 --corner tt --at low_range=1 --samples 0`) gave a THD of −82.2 dB for the 400 mV peak 1 kHz tone, a tone gain of −0.012 dB and a start-up of 65.8 µs, against −46 dB, ±0.5 dB and 500 µs. At ss_cold the change into the 10 kHz range stops its transient with a time step too small at the toggle, so range_change_corners is not met there (signoff/pending). Ten mismatch samples of the 5 kHz THD at tt gave −67.6 dB at worst (`signoff sim crossings/ladder5_full.toml transient --corner tt --at low_range=0`, on the circuit before the second CMFB of node 1 and the balanced output sources).
 
 ## Release state
 
-All six configurations (the third order, the fifth order on its schematics, and the four drawn blocks) ended SIGNOFF PASS in the `.ci/run` of commit e5c351c, with every block of the signal path drawn and extracted and all four planted faults caught, and that run took 26.8 minutes and 178.9 core-minutes on 8 cores. All six ended SIGNOFF PASS again in the `.ci/run` of commit 3ec98ca, which took 39.9 minutes and 261.4 core-minutes with the same benches, over the CI limits (signoff/pending, ci_time). signoff/pending holds one stretch row that the filter misses, offset_sigma (5.59 mV sigma against 3 mV, design review DR9), which gates nothing, the drawn blocks' area against the aim of three times their devices, and the fifth order's parts not built or run yet. `signoff run --release` has not been run.
+All six configurations (the third order, the fifth order on its schematics, and the four drawn blocks) ended SIGNOFF PASS in the `.ci/run` of commit e5c351c, with every block of the signal path drawn and extracted and all four planted faults caught, and that run took 26.8 minutes and 178.9 core-minutes on 8 cores. All six ended SIGNOFF PASS again in the `.ci/run`s of commits 3ec98ca and 288326d, which took 39.9 and 45.2 minutes and 261.4 and 297.2 core-minutes with the same benches, over the CI limits (signoff/pending, ci_time). signoff/pending holds one stretch row that the filter misses, offset_sigma (5.59 mV sigma against 3 mV, design review DR9), which gates nothing, the drawn blocks' area against the aim of three times their devices, and the fifth order's parts not built or run yet. `signoff run --release` has not been run.
 
 ## Running it
 
