@@ -373,7 +373,9 @@ class CapacitorArray:
             top_reach = bus_left if top_on_p else bus_right
             bottom_reach = bus_right if top_on_p else bus_left
             box("tm1", min(x0, top_reach), y_top - 1.0, max(right, top_reach), y_top + 1.0)
-            box("m5", min(x0, bottom_reach), y_bottom - 1.0, max(right, bottom_reach), y_bottom + 1.0)
+            # the Metal5 strap runs 0.31 um past the bus's TopVia1 centre: half the 0.42 um via
+            # plus the kit's 0.10 um Metal5 enclosure of TopVia1
+            box("m5", min(x0, bottom_reach - 0.31), y_bottom - 1.0, max(right, bottom_reach + 0.31), y_bottom + 1.0)
             square("topvia1", bottom_reach, y_bottom, 0.42)
 
         # the two buses, each taken down to its line
