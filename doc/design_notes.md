@@ -50,6 +50,10 @@ The kit's MOS PCells draw no gate contact, because their poly ends 0.18 µm beyo
 
 The first DRC run found six LU.a errors, at the CMFB input devices (w=2u l=20u) and their dummies. Each sits in its own well, and the well tap was at the left end only, so the far end of the 20 µm channel was more than 20 µm from it. The tap now runs along the left end and the whole top of every such device.
 
+## TopVia1 enclosure in the capacitor arrays
+
+The Metal5 strap of each row of a capacitor array (the units' bottom plates) ended at the centre of the TopVia1 to its TopMetal1 bus, so half of that via lay outside Metal5, against TV1.c (Metal5 enclosure of TopVia1 at least 0.10 µm), at four vias in each of gmc_int1, gmc_int2 and gmc_int3. The kit's KLayout deck tests TV1.c with an enclosed check, which does not flag a via across the metal's edge, so the sign-off's DRC passed these layouts. Fix: the strap runs 0.31 µm past the via centre (half the 0.42 µm via plus 0.10 µm). In the layouts of commit 24e3d94 every via of the four drawn blocks lies wholly inside both its metals (a KLayout not_inside check on the GDS, run by hand and not kept), and DRC, LVS and the balance rows pass (`.ci/run` of 24e3d94).
+
 ## Short Metal4 spines
 
 A spine of a net that reaches only one track was 0.3 µm long, below the 0.144 µm² of M4.d. Every spine is now at least 1 µm long.
