@@ -68,7 +68,7 @@ Every figure below comes from one whole run, `signoff run signoff/apu_gmc_ladder
 | model_cutoff, model against transistors (%) | ≤ 3 | 1.540 | 1.762 | 1.366 | met |
 | model_thd, 400 mV at 5 kHz, model (dB, stretch) | ≤ −55 | −103.8 | −108.2 | −99.39 | met |
 
-`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults with every block drawn: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio. Each drawn block is signed off on its own by its configuration (section Drawn blocks), and all four ended SIGNOFF PASS in the same run, with no error from the kit's DRC deck, an LVS match, their balance rows and their own row met, and gmc_int2's planted layout fault caught by LVS. The whole `.ci/run` took 1609.0 s (26.8 minutes) and 178.9 core-minutes on 8 cores, within the 30 minutes and 200 core-minutes that CI is held to (design notes). The `.ci/run`s of commits 3ec98ca and 288326d, with the same circuits and benches, took 39.9 and 45.2 minutes and 261.4 and 297.2 core-minutes, over both, and that of commit 24e3d94, whose capacitor arrays enclose every TopVia1 in Metal5, took 25.6 minutes and 171.6 core-minutes (signoff/pending, ci_time).
+`signoff run signoff/apu_gmc_ladder.toml` ended SIGNOFF PASS in that run. Its faults check caught both planted circuit faults with every block drawn: the one-cell input transconductor fails passband_gain, and the shorted rppd segment of gmc_gm fails gm_ratio. Each drawn block is signed off on its own by its configuration (section Drawn blocks), and all four ended SIGNOFF PASS in the same run, with no error from the kit's DRC deck, an LVS match, their balance rows and their own row met, and gmc_int2's planted layout fault caught by LVS. The whole `.ci/run` took 1609.0 s (26.8 minutes) and 178.9 core-minutes on 8 cores, within the 30 minutes and 200 core-minutes that CI is held to (design notes). The `.ci/run`s of commits 3ec98ca and 288326d, with the same circuits and benches, took 39.9 and 45.2 minutes and 261.4 and 297.2 core-minutes, over both, that of commit 24e3d94, whose capacitor arrays enclose every TopVia1 in Metal5, took 25.6 minutes and 171.6 core-minutes, and two of commit 1281b74, with the same benches, took 24.6 and 41.3 minutes and 164.9 and 273.5 core-minutes (signoff/pending, ci_time).
 
 The model bench (bench model) takes the model's parameters from block benches at each corner and compares its cutoff with the transistors'. The datasheet (doc/datasheet.md) gives every figure with its run, the ADC conditions, the overload margin of each corner, the trim procedure with the cutoff of every code, and the main curves.
 
@@ -149,7 +149,7 @@ Tone and start-up in the 10 kHz range run in `make ladder5-full`, which has not 
 
 ## Release state
 
-All six configurations (the third order, the fifth order on its schematics, and the four drawn blocks) ended SIGNOFF PASS in the `.ci/run` of commit e5c351c, with every block of the signal path drawn and extracted and all four planted faults caught, and that run took 26.8 minutes and 178.9 core-minutes on 8 cores. All six ended SIGNOFF PASS again in the `.ci/run`s of commits 3ec98ca and 288326d, which took 39.9 and 45.2 minutes and 261.4 and 297.2 core-minutes with the same benches, over the CI limits, and in that of commit 24e3d94, which took 25.6 minutes and 171.6 core-minutes (signoff/pending, ci_time). signoff/pending holds one stretch row that the filter misses, offset_sigma (5.59 mV sigma against 3 mV, design review DR9), which gates nothing, the drawn blocks' area against the aim of three times their devices, and the fifth order's parts not built or run yet. `signoff run --release` has not been run.
+All six configurations (the third order, the fifth order on its schematics, and the four drawn blocks) ended SIGNOFF PASS in the `.ci/run` of commit e5c351c, with every block of the signal path drawn and extracted and all four planted faults caught, and that run took 26.8 minutes and 178.9 core-minutes on 8 cores. All six ended SIGNOFF PASS again in the `.ci/run`s of commits 3ec98ca and 288326d, which took 39.9 and 45.2 minutes and 261.4 and 297.2 core-minutes with the same benches, over the CI limits, in that of commit 24e3d94, which took 25.6 minutes and 171.6 core-minutes, and in two of commit 1281b74, which took 24.6 and 41.3 minutes and 164.9 and 273.5 core-minutes (signoff/pending, ci_time). signoff/pending holds one stretch row that the filter misses, offset_sigma (5.59 mV sigma against 3 mV, design review DR9), which gates nothing, the drawn blocks' area against the aim of three times their devices, and the fifth order's parts not built or run yet. `signoff run --release` has not been run.
 
 ## Running it
 

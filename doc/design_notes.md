@@ -436,7 +436,7 @@ The fifth order's 81.8 core-minutes are still over its 80 (signoff/pending). The
 
 ## The same benches over the CI time
 
-The `.ci/run` of commit 3ec98ca in a fresh clone with an empty HOME (all six configurations SIGNOFF PASS) took 2392.7 s (39.9 minutes) of wall time and 261.4 core-minutes (15606.9 s user and 75.8 s sys, /usr/bin/time around `.ci/run`), where the runs of e5c351c and 97a7b82 took 25.0 to 27.4 minutes and 165.0 to 179.7 core-minutes. No circuit or bench changed in between; only documents and the copy of the locked limits of gmc_int1 and gmc_int3. The third order took 7825.1 s user against 5389.8 s (1.45 times), the fifth order 7018.3 s against 4879.8 s (1.44 times), and the drawn blocks' configurations 50.3 to 98.3 s of wall time each, where each had taken under 53 s. The `.ci/run` of dee079e just before took 39.4 minutes and 260.6 core-minutes. No other process of this project ran during either run, and vmstat read about 1 % steal time since boot just after the first of them; the machine's cores are an Intel Xeon at 2.00 GHz, and the CPU of the earlier runs was not recorded. So the same work took about 1.45 times the CPU on this machine. The `.ci/run` of commit 288326d (documents only after 3ec98ca), in a fresh clone with a copy of the shared folder and an empty HOME, again ended with all six configurations at SIGNOFF PASS and took 2712.1 s (45.2 minutes) and 297.2 core-minutes (17751.6 s user and 81.3 s sys): the third order 8971.0 s user (1.66 times that of e5c351c), the fifth order 8103.6 s (1.66 times, 135.5 core-minutes with sys). The `.ci/run` of commit 24e3d94 (the capacitor arrays' Metal5 straps 0.31 µm longer, the same benches), in the same way, ended with all six at SIGNOFF PASS in 1537.5 s (25.6 minutes) and 171.6 core-minutes (10225.6 s user and 68.3 s sys): the third order 5113.0 s user, the fifth order 4730.0 s (79.2 core-minutes with sys). No bench was cut for it; ci_time and ladder5_ci_time stay in signoff/pending with these figures, since three of the four runs from dee079e to 24e3d94 were over.
+The `.ci/run` of commit 3ec98ca in a fresh clone with an empty HOME (all six configurations SIGNOFF PASS) took 2392.7 s (39.9 minutes) of wall time and 261.4 core-minutes (15606.9 s user and 75.8 s sys, /usr/bin/time around `.ci/run`), where the runs of e5c351c and 97a7b82 took 25.0 to 27.4 minutes and 165.0 to 179.7 core-minutes. No circuit or bench changed in between; only documents and the copy of the locked limits of gmc_int1 and gmc_int3. The third order took 7825.1 s user against 5389.8 s (1.45 times), the fifth order 7018.3 s against 4879.8 s (1.44 times), and the drawn blocks' configurations 50.3 to 98.3 s of wall time each, where each had taken under 53 s. The `.ci/run` of dee079e just before took 39.4 minutes and 260.6 core-minutes. No other process of this project ran during either run, and vmstat read about 1 % steal time since boot just after the first of them; the machine's cores are an Intel Xeon at 2.00 GHz, and the CPU of the earlier runs was not recorded. So the same work took about 1.45 times the CPU on this machine. The `.ci/run` of commit 288326d (documents only after 3ec98ca), in a fresh clone with a copy of the shared folder and an empty HOME, again ended with all six configurations at SIGNOFF PASS and took 2712.1 s (45.2 minutes) and 297.2 core-minutes (17751.6 s user and 81.3 s sys): the third order 8971.0 s user (1.66 times that of e5c351c), the fifth order 8103.6 s (1.66 times, 135.5 core-minutes with sys). The `.ci/run` of commit 24e3d94 (the capacitor arrays' Metal5 straps 0.31 µm longer, the same benches), in the same way, ended with all six at SIGNOFF PASS in 1537.5 s (25.6 minutes) and 171.6 core-minutes (10225.6 s user and 68.3 s sys): the third order 5113.0 s user, the fifth order 4730.0 s (79.2 core-minutes with sys). Two `.ci/run`s of commit 1281b74 (documents only after 24e3d94), made the same way one session apart, both ended with all six at SIGNOFF PASS: the first in 1478.2 s (24.6 minutes) and 164.9 core-minutes (9830.5 s user and 61.8 s sys), the fifth order 75.1 core-minutes; the second in 2478.8 s (41.3 minutes) and 273.5 core-minutes (16327.9 s user and 81.8 s sys), the third order 8203.4 s user, the fifth order 7599.1 s (127.1 core-minutes with sys), with no other process of this project running and /proc/stat showing about 0.1 % steal time since boot. The same commit took 1.66 times the CPU in the second run. No bench was cut for it; ci_time and ladder5_ci_time stay in signoff/pending with these figures, since four of the six runs from dee079e to 1281b74 were over.
 
 ## The locked limits of gmc_int1 and gmc_int3
 
